@@ -1,0 +1,38 @@
+# gusset-bits: `make lib` builds every cell and its views, `make test` runs the tests and sign-off.
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+
+PYTHON_EXE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+# Run the package from this tree, not from the installed entry point, so that a fault patch
+# applied to a copy of the project takes effect there.
+GUSSET := $(PYTHON) -m gusset_bits
+CELLS := pufcell tap2h
+BUILT := gsb_pufcell_1 gsb_tap2h
+
+.PHONY: lib test symmetry views clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+lib: $(VENV)/installed
+	for cell in $(CELLS); do $(GUSSET) build --cell $$cell; done
+	signoff extract signoff/gusset.toml $(BUILT)
+
+symmetry: lib
+	$(GUSSET) symmetry
+
+test: lib
+	$(PYTHON) -m pytest -q
+	signoff run signoff/gusset.toml | tee build/signoff.txt
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# Copy the rebuilt LEF of each cell over the committed one, after a layout change.
+views: lib
+	for cell in $(BUILT); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+clean:
+	rm -rf build

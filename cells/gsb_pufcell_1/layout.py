@@ -1,0 +1,256 @@
+"""gsb_pufcell_1: PUF bit, a cross-coupled pair read through a PMOS transfer gate onto LBL.
+
+Each half of the double-height frame holds one finger of every device (with --fingers 2), so
+each device straddles the middle rail's axis. The Q side (N1, P1, transfer gate PT) lies left of
+the vertical axis and the QB side (N2, P2, dummy PD) is its mirror image on the right. The gate
+lines run unbroken through both halves. The cross-coupling is drawn in the lower half and turned
+by 180 degrees with Q and QB exchanged into the upper half, so that both nodes get the same wiring.
+"""
+from dataclasses import dataclass
+
+from gusset_bits.draw import Box, DrawError, pad_size, snap_up, strip, strip_pitch
+from gusset_bits.template import draw_frame, draw_psd_bands
+
+
+@dataclass
+class Plan:
+    """Positions of the lower half, in um, from the rule table and the device sizes."""
+    sites: int
+    axis: float
+    pitch: float       # pad centre to pad centre across one gate
+    finger: float      # finger width
+    length: float
+    nmos_y: float      # NMOS strip centre
+    pmos_y: float      # PMOS strip centre
+    qb_route_y: float  # QB's wire from the NMOS drain to its gate contact
+    gate_contact_y: float
+    q_route_y: float   # Q's wire from the PMOS drain to its gate contact
+    word_line_y: float  # RWL_N contact above the PMOS strip
+
+
+def plan(rules, params):
+    length = params["l"]
+    finger = params["w"] / params["fingers"]
+    pitch = strip_pitch(rules, finger, length)
+    pad = pad_size(rules)
+    pad_height = max(pad, finger)
+    site = rules.get("template.site_width")
+    span = 4 * pitch + pad + 2 * rules.get("template.edge_activ")
+    sites = int(span / site - 1e-9) + 1
+    axis = sites * site / 2
+
+    cont = rules.get("Cnt.a")
+    m1_width = rules.get("M1.a")
+    m1_space = rules.get("M1.b")
+    m1_end = rules.get("M1.c1")
+    via_pad = rules.get("V1.a") + 2 * rules.get("V1.c")
+
+    # NMOS strip clear of the kit's tap strip and of the pSD over it, which a kit cell in the
+    # row below brings up to the rail band's edge.
+    nmos_bottom = rules.get("template.tapstrip_half_height") + rules.get("template.tapstrip_keepout")
+    nmos_channel = rules.get("template.psd_rail_half_height") + rules.get("pSD.j")
+    nmos_y = max(nmos_bottom + pad_height / 2, nmos_channel + finger / 2)
+    # PMOS strip as high as the RWL_N contact above it and the pSD enclosure of its gates allow
+    rail_bottom = rules.get("template.vdd_rail_y") - rules.get("template.rail_width") / 2
+    word_line_top = rail_bottom - m1_space - m1_width / 2
+    pmos_y = min(word_line_top - pad / 2 - rules.get("Gat.d") - pad_height / 2,
+                 rules.get("template.psd_low_top") - rules.get("pSD.i") - finger / 2,
+                 rules.get("template.psd_low_top") - rules.get("pSD.c") - pad_height / 2)
+
+    # Stack in the gap: QB wire, gate contacts, Q wire; each wire clears the contact pads by M1.b.
+    contact_pad_half = cont / 2 + m1_end
+    wire_half = m1_width / 2
+    drain_pad_top = nmos_y + max(via_pad / 2, contacts_half(rules, pad_height) + m1_end)
+    qb_route_y = drain_pad_top + m1_space + wire_half
+    gate_contact_y = qb_route_y + wire_half + m1_space + contact_pad_half
+    gate_contact_y = max(gate_contact_y, nmos_y + pad_height / 2 + rules.get("Gat.d") + pad / 2)
+    q_route_y = gate_contact_y + contact_pad_half + m1_space + wire_half
+    pmos_pad_bottom = pmos_y - max(via_pad / 2, contacts_half(rules, pad_height) + m1_end)
+    if q_route_y + wire_half + m1_space > pmos_pad_bottom + 1e-9:
+        raise DrawError(f"--w {params['w']} leaves no room between the NMOS and PMOS strips")
+    if pmos_y - pad_height / 2 < rules.get("template.nwell_bottom") + rules.get("NW.c") - 1e-9:
+        raise DrawError(f"--w {params['w']} gives a PMOS strip that leaves the NWell band")
+    word_line_y = pmos_y + pad_height / 2 + rules.get("Gat.d") + pad / 2
+    return Plan(sites=sites, axis=axis, pitch=pitch, finger=finger, length=length,
+                nmos_y=nmos_y, pmos_y=pmos_y, qb_route_y=qb_route_y,
+                gate_contact_y=gate_contact_y, q_route_y=q_route_y, word_line_y=word_line_y)
+
+
+def contacts_half(rules, pad_height):
+    """Half the height of a pad's contact column."""
+    return pad_height / 2 - rules.get("Cnt.c")
+
+
+class Halves:
+    """Draws a lower-half box in either half: the upper half is the lower one flipped about
+    the middle rail (mirror) or turned by 180 degrees about the cell centre (turn)."""
+
+    def __init__(self, drawing, axis, height):
+        self.drawing = drawing
+        self.axis = axis
+        self.height = height
+
+    def mirror(self, layer, box, upper):
+        if upper:
+            box = Box(box.left, self.height - box.top, box.right, self.height - box.bottom)
+        return self.drawing.box(layer, box)
+
+    def turn(self, layer, box, upper):
+        if upper:
+            box = Box(2 * self.axis - box.right, self.height - box.top,
+                      2 * self.axis - box.left, self.height - box.bottom)
+        return self.drawing.box(layer, box)
+
+
+def contact_pad(rules, x, y, horizontal):
+    """Metal1 over one contact, with its end caps along x or along y."""
+    half = rules.get("Cnt.a") / 2
+    end = half + rules.get("M1.c1")
+    if horizontal:
+        return Box(x - end, y - half, x + end, y + half)
+    return Box(x - half, y - end, x + half, y + end)
+
+
+def via_pad(rules, x, y, pad_height, x_to=None, length=False, toward=None):
+    """Metal1 under a Via1 over a pad's contact column, end caps along x; x_to widens it
+    to a second via. With length, it grows toward x = toward until it has the area of M1.d."""
+    half = rules.get("V1.a") / 2
+    rise = max(half + rules.get("V1.c"), contacts_half(rules, pad_height))
+    x_to = x if x_to is None else x_to
+    box = Box(min(x, x_to) - half - rules.get("V1.c1"), y - rise,
+              max(x, x_to) + half + rules.get("V1.c1"), y + rise)
+    if length:
+        grow = max(0.0, snap_up(rules.get("M1.d") / (2 * rise)) - (box.right - box.left))
+        if toward > x:
+            box = Box(box.left, box.bottom, box.right + grow, box.top)
+        else:
+            box = Box(box.left - grow, box.bottom, box.right, box.top)
+    return box
+
+
+def supply_pad(rules, x, y, pad_height, upward):
+    """Metal1 over a pad's contact column, with an end cap on the side away from its rail."""
+    half = rules.get("Cnt.a") / 2
+    rise = contacts_half(rules, pad_height)
+    end = rules.get("M1.c1")
+    if upward:
+        return Box(x - half, y - rise - end, x + half, y + rise)
+    return Box(x - half, y - rise, x + half, y + rise + end)
+
+
+def wire(rules, x0, y0, x1, y1, width_rule="M1.a", end_rule="M1.c1"):
+    """A straight wire between two centre points, reaching end caps past both."""
+    half = rules.get(width_rule) / 2
+    end = half + rules.get(end_rule) if end_rule else half
+    if y0 == y1:
+        return Box(min(x0, x1) - end, y0 - half, max(x0, x1) + end, y0 + half)
+    return Box(x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
+
+
+def draw(drawing, params):
+    rules = drawing.rules
+    if params["fingers"] not in (1, 2):
+        raise DrawError(f"--fingers {params['fingers']}: the mirrored style draws 1 or 2 fingers")
+    p = plan(rules, params)
+    shape = draw_frame(drawing, p.sites)
+    draw_psd_bands(drawing, shape)
+    halves = Halves(drawing, p.axis, shape.height)
+    uppers = (False, True) if params["fingers"] == 2 else (False,)
+    pad = pad_size(rules)
+    a = p.axis
+    step = p.pitch
+    height = shape.height
+
+    # Transistor strips: NMOS Q | VSS | QB, PMOS LBL | Q | VDD | QB | VSS.
+    for upper in uppers:
+        flip = (lambda y: height - y) if upper else (lambda y: y)
+        strip(drawing, a - step - pad / 2, flip(p.nmos_y), p.finger, p.length, 2)
+        strip(drawing, a - 2 * step - pad / 2, flip(p.pmos_y), p.finger, p.length, 4)
+
+    # Gate lines, unbroken through both halves
+    extension = rules.get("Gat.c")
+    low_end = p.nmos_y - p.finger / 2 - extension
+    high_end = height - low_end if params["fingers"] == 2 else p.pmos_y + p.finger / 2 + extension
+    word_end = p.pmos_y - p.finger / 2 - extension
+    word_top = height - word_end if params["fingers"] == 2 else p.word_line_y + pad / 2
+    half_length = p.length / 2
+    for sign in (-1, 1):
+        x = a + sign * step / 2
+        drawing.rect("GatPoly", x - half_length, low_end, x + half_length, high_end)
+        x = a + sign * 1.5 * step
+        drawing.rect("GatPoly", x - half_length, word_end, x + half_length, word_top)
+        # Contact pads: cross-coupling (both lines alike) and RWL_N / dummy tie
+        for y in (p.gate_contact_y,) + ((height - p.gate_contact_y,) if params["fingers"] == 2 else ()):
+            drawing.square("GatPoly", a + sign * step / 2, y, pad)
+            drawing.contact(a + sign * step / 2, y)
+        drawing.square("GatPoly", x, p.word_line_y, pad)
+        drawing.contact(x, p.word_line_y)
+
+    m1 = "Metal1"
+    via = rules.get("V1.a")
+    pad_height = max(pad, p.finger)
+    q_x, qb_x = a - step, a + step
+    q_gate_x, qb_gate_x = a + step / 2, a - step / 2
+    for upper in uppers:
+        # Centre pads to their rails
+        halves.mirror(m1, wire(rules, a, 0.0, a, p.nmos_y, end_rule=None), upper)
+        halves.mirror(m1, supply_pad(rules, a, p.nmos_y, pad_height, upward=False), upper)
+        halves.mirror(m1, wire(rules, a, p.pmos_y, a, shape.vdd_y, end_rule=None), upper)
+        halves.mirror(m1, supply_pad(rules, a, p.pmos_y, pad_height, upward=True), upper)
+        # Drain pads of Q and QB with their vias to Metal2, long enough for M1.d toward the axis
+        for x in (q_x, qb_x):
+            for y in (p.nmos_y, p.pmos_y):
+                halves.mirror(m1, via_pad(rules, x, y, pad_height, length=True, toward=a), upper)
+                halves.mirror("Via1", Box(x - via / 2, y - via / 2, x + via / 2, y + via / 2), upper)
+        # Cross-coupling, turned into the upper half with Q and QB exchanged
+        for box in (wire(rules, q_x, p.q_route_y, q_x, p.pmos_y, end_rule=None),
+                    wire(rules, q_x, p.q_route_y, q_gate_x, p.q_route_y, end_rule=None),
+                    wire(rules, q_gate_x, p.gate_contact_y, q_gate_x, p.q_route_y, end_rule=None),
+                    contact_pad(rules, q_gate_x, p.gate_contact_y, horizontal=False),
+                    wire(rules, qb_x, p.nmos_y, qb_x, p.qb_route_y, end_rule=None),
+                    wire(rules, qb_x, p.qb_route_y, qb_gate_x, p.qb_route_y, end_rule=None),
+                    wire(rules, qb_gate_x, p.qb_route_y, qb_gate_x, p.gate_contact_y, end_rule=None),
+                    contact_pad(rules, qb_gate_x, p.gate_contact_y, horizontal=False)):
+            halves.turn(m1, box, upper)
+
+    # RWL_N pin and the dummy gate's tie to VDD, mirror images on the device layers
+    word_x = a - 1.5 * step
+    contact = contact_pad(rules, word_x, p.word_line_y, horizontal=True)
+    drawing.pin(m1, "RWL_N", Box(rules.get("template.edge_metal1"), contact.bottom,
+                                 contact.right, contact.top))
+    tie_x = a + 1.5 * step
+    drawing.box(m1, contact_pad(rules, tie_x, p.word_line_y, horizontal=True))
+    drawing.box(m1, wire(rules, tie_x, p.word_line_y, tie_x, shape.vdd_y, end_rule=None))
+
+    # LBL on Metal2 at the first track, joined to both LBL pads; a VSS strap as its mirror image
+    track = rules.get("template.pin_offset")
+    m2_top = (height - p.pmos_y if params["fingers"] == 2
+              else p.pmos_y + snap_up(rules.get("M2.d") / rules.get("M2.a")))
+    for net, pad_x, track_x in (("LBL", a - 2 * step, track),
+                                ("VSS", a + 2 * step, shape.width - track)):
+        line = wire(rules, track_x, p.pmos_y, track_x, m2_top, width_rule="M2.a", end_rule="M2.c1")
+        if net == "LBL":
+            drawing.pin("Metal2", net, line)
+        else:
+            drawing.box("Metal2", line)
+        for upper in uppers:
+            halves.mirror(m1, via_pad(rules, pad_x, p.pmos_y, pad_height, x_to=track_x,
+                                      length=True, toward=a), upper)
+            halves.mirror("Via1", Box(track_x - via / 2, p.pmos_y - via / 2,
+                                      track_x + via / 2, p.pmos_y + via / 2), upper)
+
+    # The dummy's source drops to VSS. A VSS stub below LBL's pad is its mirror image, so that
+    # Q and QB see the same wiring around them.
+    left, right = a - 2 * step, a + 2 * step
+    stub_top = (p.pmos_y - max(via / 2 + rules.get("V1.c"), contacts_half(rules, pad_height))
+                - rules.get("M1.b"))
+    for upper in uppers:
+        halves.mirror(m1, wire(rules, right, 0.0, right, p.pmos_y, end_rule=None), upper)
+        halves.mirror(m1, wire(rules, left, 0.0, left, stub_top - rules.get("M1.a") / 2,
+                               end_rule=None), upper)
+
+    # Q and QB on Metal2 through both halves
+    m2_end = height - p.nmos_y if params["fingers"] == 2 else p.pmos_y
+    for x in (q_x, qb_x):
+        drawing.box("Metal2", wire(rules, x, p.nmos_y, x, m2_end, width_rule="M2.a", end_rule="M2.c1"))
+    return shape

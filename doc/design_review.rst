@@ -1,0 +1,288 @@
+Design review table
+===================
+
+This table follows each finding of the design review of the plan (Design review of the plan, DR-1 to
+DR-20) into the project. Each row gives the failing case, the severity that the review gave it, the fix
+in the plan or the reason for none, and the test or run that covers it. Where no test covers a row yet,
+the row names the step of the plan's Order of work that will cover it. A second table holds the cases
+from a second review of the plan. Both tables are kept up to date as parts are built.
+
+Findings of the design review
+-----------------------------
+
+.. list-table:: Table 1. Findings DR-1 to DR-20
+   :header-rows: 1
+   :widths: 6 16 26 8 24 30
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Exact mirror check cannot pass a working bit
+     - Q crosses the vertical axis in the wiring, so its mirror image lands on QB. An exactly mirrored
+       layout shorts Q to QB, and any working layout fails a whole-layer mirror check.
+     - high
+     - Exact mirror equality is asked of the device layers only (Activ, GatPoly, pSD, NWell, Cont). The
+       wiring is judged by the extracted capacitance of Q against QB, which must agree within 2%.
+     - gusset_bits/symmetry.py checks both. Tests in tests/test_symmetry.py:
+       test_built_cell_passes (the built gsb_pufcell_1 with its signoff extraction),
+       test_device_moved_one_grid_step_fails (a copy with one device moved by 0.005 um) and
+       test_fault_patch_fails_in_copy (tests/faults/pufcell_shifted_device.patch applied to a copy,
+       where LVS still matches through signoff extract and the symmetry check fails). The [[fault]]
+       entry pufcell_shifted_device in signoff/gusset.toml, run by signoff's faults check. On the built
+       cell, gusset-bits symmetry after signoff extract measures 2.923 fF of wiring capacitance on Q and
+       2.934 fF on QB, 0.36% apart.
+   * - DR-2
+     - POWERUP parameters stop the block flow
+     - The RTL sets POWERUP on each bit instance, but Yosys and OpenROAD read the bit from Liberty,
+       which has no parameters, and both stop.
+     - high
+     - The RTL that the flow reads sets no parameter. block/powerup.vh holds defparam lines by instance
+       path and only the Verilog bench includes it.
+     - Step 5, the block and its Verilog bench (not built yet).
+   * - DR-3
+     - Rules check wrong for maximum rules and template rows
+     - A step below a maximum such as LU.b is legal and never flagged, a template rail drawn one step
+       narrow is still clean, and NW.b drawn as two bare wells is flagged by NW.b1 instead.
+     - high
+     - Each row has a side and is stepped past its value on that side, in its rule's net context. The
+       deck runs the main and extra rules. Template rows are drawn at value beside kit cells and must be
+       clean.
+     - Step 2, rules check (not built yet).
+   * - DR-4
+     - Metal2 pins miss the platform's Metal2 tracks
+     - The platform lays Metal2 tracks at 0.42 um pitch, so the cells' Metal2 pins on the 0.48 um site
+       grid meet a track only every 3.36 um.
+     - medium
+     - The block has its own MAKE_TRACKS, with vertical layers at 0.48 um and offset
+       (core x + 0.24) mod 0.48, and horizontal layers at 0.42 um.
+     - Step 5, the block flow (not built yet).
+   * - DR-5
+     - Tamper rows contradict each other and the kit's range
+     - A replica compared with a fixed fraction of VDD trips anywhere from 0.71 to 1.17 V over the
+       corners and falls with heat. The old rows asked for two slopes at once, with a ceiling under the
+       slow corner's supply.
+     - high
+     - The rows are restated (no trip at any corner's own supply and temperature, falling-supply trip,
+       hot trip at 1.08 V, spread at 25 C). The sensing replica is compared with the 1.5x reference,
+       with a trip line of about 1 mV/C worked by hand first.
+     - Step 6, gsb_tamper_1 (not built yet). See case 6 of Table 2.
+   * - DR-6
+     - Sense latch judged with BL = BLB
+     - signoff's logic check drives BL = BLB, where a StrongARM latch is metastable, so its output and
+       its delay have no bound.
+     - high
+     - legal = "BL ^ BLB" and when conditions on the CLK to Q arcs. BL's capacitance is characterised
+       as signoff measures it, or the load moves off the latch's input pin.
+     - Step 3, gsb_pufsa_1 and the BL/BLB fault (not built yet).
+   * - DR-7
+     - Monte Carlo bisection redraws mismatch at every reset
+     - With the seed set in .control, each reset draws a new die (3.60, 4.99 and 4.67 uA from one
+       device), so every step of a bisection measures a different circuit.
+     - high
+     - mc writes .options seed=N into each sample's netlist, a test holds two resets to one drain
+       current, and offsets take one transient a sample.
+     - Step 4, mc and its reset test (not built yet).
+   * - DR-8
+     - Load-ratio fault refused by the input guard
+     - A fault that sets the load ratio to 1.0 on the command line is refused by the guard, so the build
+       stops and the tamper row never runs.
+     - medium
+     - Ratios below 1.0 are refused. The fault patch edits the tamper sensor's drawn load width and its
+       CDL size, and a test checks that the patched copy builds.
+     - Step 6, gsb_tamper_1 and its load-ratio fault (not built yet).
+   * - DR-9
+     - One configuration with all cells never reaches PASS at the first release
+     - Six core cells are unbuilt at the first release, so their items and the routed check stay open
+       and the best verdict is OPEN.
+     - medium
+     - One configuration for the whole library. The first release is a milestone read from signoff's
+       report, and no release is cut while signoff/pending holds a row.
+     - The first release is read from build/signoff/gusset/report.json. Every item of gsb_pufcell_1,
+       gsb_pufsa_1, gsb_refgen_1, gsb_trng_1 and gsb_tap2h and the routed check must pass.
+       ``gusset-bits milestone`` prints that reading (tests/test_milestone.py). No release is cut while
+       signoff/pending holds a row.
+   * - DR-10
+     - CI does not fit in 60 minutes
+     - The first release needed 60 to 69 minutes on 2 cores, and about 115 with the tamper rows, mostly
+       in bisections and a fault that reran them.
+     - high
+     - A share for each step (the plan, section Budgets), one transient a sample, the BL/BLB fault aimed
+       at logic, the load-ratio fault at tamper_vtrip, constraints on a 3 x 3 grid.
+     - Each step's share is measured in the README as it lands. Step 5 holds the first release's whole
+       run to 60 minutes (not built yet).
+   * - DR-11
+     - TRNG without trim; trim step unbounded
+     - An untrimmed latch has about 7.8 mV of offset sigma against about 0.9 mV of noise, so it is
+       biased on almost every die. A range-only row passes a single 23 mV unit.
+     - high
+     - gsb_trng_1 and gsb_trngcap_1 are built together, with trng_cover (range over each sample's own
+       offset) and trng_step (step against the noise sigma, every corner).
+     - Step 5, gsb_trng_1 with gsb_trngcap_1 (not built yet). See case 5 of Table 2.
+   * - DR-12
+     - 100 samples cannot show a 32-bit block's read margin
+     - Zero misses in 100 samples bound the miss rate of a bit only to 2.95%, so a 32-bit block reads
+       every bit with margin in only 38% of dies.
+     - medium
+     - Rows read_margin_mean and read_margin_sigma on 200 samples, and the goal read_margin_4sigma,
+       which adds the latch offset.
+     - Step 4, the pufread samples and the goal (not built yet).
+   * - DR-13
+     - 32-bit readout register dwarfs the bit array
+     - 32 sg13g2_dfrbpq_1 take 1,568 um2 against about 697 um2 of bits.
+     - medium
+     - A 4-bit parallel-load register fed by the four sense latches, shifted out after each row read.
+     - Step 5, the block (not built yet).
+   * - DR-14
+     - Activ beside kit tap strips; kit neighbours not abutted for an own site
+     - Own Activ 0.07 um from a kit cell's tap strip breaks Act.b. signoff lays kit neighbours by itself
+       only beside CoreSite cells, so a double-height cell is never abutted.
+     - medium
+     - A keep-out of 0.21 um from the sides in the tap-strip bands. library.abuts names the kit
+       neighbours.
+     - Template rows template.tapstrip_keepout and template.edge_activ of rules/sg13g2.csv. Layouts keep
+       Activ 0.36 um from the outer rails' centre lines and 0.11 um from each side. library.abuts in
+       signoff/gusset.toml names sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1. signoff's abutment
+       check lays rows of 7.56 um with these kit cells beside gsb_pufcell_1 and gsb_tap2h.
+       See the note below.
+   * - DR-15
+     - Resumed Monte Carlo reuses stale or truncated rows
+     - After a layout change a rerun finds 200 old rows and prints the old result, and a row cut short by
+       a kill still parses.
+     - medium
+     - One file a sample, written whole and renamed into place, keyed by hashes of netlist, deck, corner
+       and model section, with tests for a stale key and a truncated file.
+     - Step 4, mc and its tests (not built yet).
+   * - DR-16
+     - Fingers under the minimum width; lengths over the model range
+     - Two fingers on a device narrower than 0.3 um fall below Act.a and the model's minimum width, and
+       no maximum length was checked while the models hold only to 10 um.
+     - medium
+     - Fingers narrower than 0.15 um and lengths over 10 um are refused, with tests just past each limit.
+     - gusset_bits/cells.py reads the device limits (minimum width and length, maximum length 10 um)
+       from the kit's technology data. tests/test_build.py tries a finger width of 0.145 um (refused)
+       and 0.15 um (accepted), lengths of 0.125 um and 10.005 um (refused), values off the 0.005 um
+       grid, fingers 0, an unknown cell, an unknown style and a missing PDK_ROOT. Each refusal gives one
+       line, a non-zero exit and no file written.
+   * - DR-17
+     - Word line low during power-up biases the bits
+     - With RWL_N low while the supply ramps, Q is tied to the grounded bit line while QB's dummy stays
+       off, so the bits lean to 0. A bench of one bit alone cannot see it.
+     - medium
+     - Word-line drivers gated by rst_n hold RWL_N high during power-up. A column bench powers up with
+       the real kit driver in both input states.
+     - Step 5, the block's rst_n gating, and step 6, the column bench with gsb_pufcol8_1 (not built yet).
+   * - DR-18
+     - Stand-in bench for the bit runs at typ only
+     - A bench that stands in for a cell's logic needs binding rows at a typical and a slow corner, but
+       puf_bias is sampled and runs at tt only.
+     - medium
+     - pufread, whose margin rows bind at every corner, stands in for pufcell and refgen, trng_step for
+       trng and the tamper rows for tamper.
+     - Step 3, the pufread bench, and steps 5 and 6 for trng and tamper (not built yet).
+   * - DR-19
+     - Offset-sigma rows had no bound
+     - Rows that only report cannot turn from pass to fail, so no fault can aim at them.
+     - medium
+     - cell_offset_sigma at least 20 mV, sa_offset_sigma at most 10 mV, and the factor goal at least 3.
+     - Step 4, the offset benches (not built yet).
+   * - DR-20
+     - mc and signoff judge the same rows on different seeds
+     - mc's seeds and signoff's own seeds sample different dies for the same row.
+     - medium
+     - signoff judges the rows. mc is the project's study tool, compared once with signoff's figure for
+       the same row within the sampling error.
+     - Step 4, the comparison of mc with signoff (not built yet).
+
+Note on DR-14. While gsb_pufcell_1 was drawn, we found that the kit cells' pSD over their substrate tap
+strip reaches 0.18 um into the neighbouring row. The NMOS gates of gsb_pufcell_1 therefore sit 0.30 um
+(pSD.j) from it. The abutment check reported pSD.j before the fix.
+
+Cases from the second review
+----------------------------
+
+Table 2 holds the six cases of "Cases from a second review of the plan". The decks are in study/review2
+and run from its run.sh. They simulate schematic-level sketches at the specification's corners, without
+layout parasitics, mismatch or the column's deselected bits, so none of them stands for a bench of the
+specification.
+
+.. list-table:: Table 2. Cases 1 to 6 of the second review
+   :header-rows: 1
+   :widths: 5 25 20 32 18
+
+   * - case
+     - failing case
+     - what was run
+     - result
+     - status
+   * - 1
+     - The column cell and the sense latch would each hold a bit-line load. With both on the line, a
+       stored 1 settles below VREF and reads as 0.
+     - case1_column_loads.sp, operating point at tt, ss and ff
+     - margin_high with two loads is -162, -150 and -179 mV at tt, ss and ff, and with one load 104, 90
+       and 115 mV. A stored 0 leaves the line within 4 uV of 0 V.
+     - holds; not built yet, rule added to the part's description and the case is on the pending list
+   * - 2
+     - tamper_notrip is sampled at typ only, so false trips at the slow corner's supply and temperature
+       go unseen.
+     - case2_false_trips.py, normal distribution, no circuit
+     - A sensor that trips at 0.975 V at 25 C, rises 1 mV/C and spreads 15 mV trips in 36.9% of samples
+       at 1.08 V and 125 C (about 74 of 200) and in none at tt.
+     - holds; not built yet, rule added to the part's description and the case is on the pending list
+   * - 3
+     - The sense latch is never clocked at the input levels that the column really gives it.
+     - not simulated, part not built
+     - The levels of case 1 are VREF from 0.85 to 1.02 V and a stored 1 about 0.1 V above it, not the
+       0 to 0.3 V that the case assumes.
+     - not built yet; on the pending list
+   * - 4
+     - Routed wires load one node of the TRNG latch more than the other and unbalance it.
+     - not simulated, part not built
+     - The case's arithmetic is consistent (10 um at 0.15 fF/um on a 10 fF node moving 0.3 V gives
+       45 mV). The wire and node capacitance were not checked against the kit.
+     - not built yet; on the pending list
+   * - 5
+     - One minimum MOS capacitor unit moves the latch's balance far more than trng_step allows.
+     - case5_trim_unit.sp, AC point at 1 MHz and a slow gate ramp, tt
+     - A 0.15/0.13 um NMOS has 0.311 fF of gate capacitance in inversion and 0.204 fF in depletion. One
+       unit steps 9.33 mV whole and 3.22 mV from inversion to depletion, against a limit of 0.322 mV
+       (half the kT/C sigma of one 10 fF node, 0.644 mV).
+     - holds; not built yet, rule added to the part's description and the case is on the pending list
+   * - 6
+     - A sensing replica of the reference's devices never crosses the reference, and the plan's trip
+       line misses tamper_hot.
+     - case6_tamper_replica.sp, supply sweep 0.8 to 1.32 V at 25 C and temperature sweep -40 to 175 C
+       at 1.08 V, at tt, ss and ff
+     - The replica stays 80 to 384 mV above the reference over the supply sweeps and 57 to 165 mV above
+       it over the temperature sweeps, so it never crosses.
+     - holds; not built yet, rule added to the part's description and the case is on the pending list
+
+Each case that held sets a rule that its part must follow when it is built.
+
+Case 1. The column cell gsb_pufcol8_1 carries no bit-line load, and the one load sits in gsb_pufsa_1.
+The margins of pufread must also run on a column joined to the sense latch. Note that the one-load margin
+at tt, 104 mV in the schematic sketch, lies only 4 mV above the 100 mV bound of read_margin_mean before
+mismatch, which step 3 must watch.
+
+Case 2. tamper_notrip is sampled at every corner, at that corner's own supply and temperature, not at
+typ only.
+
+Case 5. The trim must be budgeted for range, step and added node capacitance together before gsb_trng_1
+is drawn, since one minimum MOS unit is far too coarse. The budget must also state whether trng_step's
+noise sigma is that of one node or the differential figure of two nodes (Design review of the plan,
+DR-11). The case holds with either.
+
+Case 6. The sensing branch needs a supply and temperature law of its own, since a replica of the
+reference's devices never crosses it. The trip line of the plan, 0.9 V at 25 C rising 1 mV/C, reaches
+1.08 V only at 205 C. A hot trip at 1.08 V between 130 and 175 C needs either a trip point of 0.93 to
+0.975 V at 25 C at 1 mV/C, or a slope of 1.2 to 1.71 mV/C from 0.9 V.
+
+Open rows
+---------
+
+Every row of Table 1 that is not covered yet, and every case of Table 2 whose part is not built yet,
+stands on signoff/pending, the project's list of unmet items. A row leaves that list when the test or
+run named here covers it, and this table is updated in the same change.

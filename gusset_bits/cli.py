@@ -1,0 +1,93 @@
+"""gusset-bits: build cells and their views."""
+import argparse
+import sys
+from pathlib import Path
+
+from . import cells, lef, milestone, spice, symmetry
+from .draw import DrawError, Drawing
+from .rules import RuleError, load
+
+BUILD = Path("build")
+
+
+def build(args):
+    cell = cells.kind(args.cell)
+    name, params = cells.resolve(cell, {"l": args.l, "w": args.w, "fingers": args.fingers,
+                                        "style": args.style})
+    rules = load(args.rules) if args.rules else load()
+    layout = cell.layout_module()
+    drawing = Drawing(name, rules)
+    layout.draw(drawing, params)
+    out = Path(args.out)
+    gds = out / "gds" / f"{name}.gds"
+    cdl_text = spice.read(cell.cdl)
+    if name != cell.name:
+        cdl_text = spice.variant(cdl_text, cell, name, params)
+    views = [(out / "lef" / f"{name}.lef",
+              lef.write_text(drawing, name, cdl_text, klass=getattr(layout, "LEF_CLASS", "CORE")))]
+    if name != cell.name:
+        views.append((out / "cdl" / f"{name}.cdl", cdl_text))
+    # Everything is made before anything is written, so a refused cell leaves no file behind.
+    drawing.write(gds)
+    for path, text in views:
+        write_whole(path, text)
+    print(f"{name}: {gds}")
+    return 0
+
+
+def mirror(args):
+    gds = Path(args.gds or BUILD / "gds" / f"{args.cell}.gds")
+    netlist = Path(args.netlist or BUILD / "extracted" / f"{args.cell}.spice")
+    result = symmetry.check(gds, netlist, args.cell)
+    print("\n".join(result.lines()))
+    return 0 if result.passed else 1
+
+
+def write_whole(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def release(args):
+    text, reached = milestone.lines(milestone.load(args.report))
+    print("\n".join(text))
+    return 0 if reached else 1
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="gusset-bits", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="draw one cell and write its GDS and LEF under build/")
+    make.add_argument("--cell", required=True, help="pufcell or tap2h")
+    make.add_argument("--l", type=float, help="gate length in um")
+    make.add_argument("--w", type=float, help="device width in um, over all fingers")
+    make.add_argument("--fingers", type=int, help="fingers of each device")
+    make.add_argument("--style", help="layout style (mirrored)")
+    make.add_argument("--rules", help="rule table (default rules/sg13g2.csv)")
+    make.add_argument("--out", default=str(BUILD), help="build folder")
+    make.set_defaults(run=build)
+    check = commands.add_parser("symmetry", help="mirror-symmetry check of a built PUF bit")
+    check.add_argument("--cell", default="gsb_pufcell_1")
+    check.add_argument("--gds", help="default build/gds/CELL.gds")
+    check.add_argument("--netlist", help="default build/extracted/CELL.spice, from signoff extract")
+    check.set_defaults(run=mirror)
+    first = commands.add_parser("milestone", help="whether signoff's report reaches the first release")
+    first.add_argument("--report", default=str(BUILD / "signoff" / "gusset" / "report.json"))
+    first.set_defaults(run=release)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except (cells.ParameterError, DrawError, RuleError, spice.SpiceError, lef.LefError,
+            symmetry.SymmetryError, milestone.MilestoneError) as error:
+        print(f"gusset-bits: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

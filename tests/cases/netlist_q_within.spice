@@ -1,0 +1,7 @@
+* Q's wiring 2.04% above QB's, 1.999% apart against the larger, just inside the limit
+.subckt gsb_pufcell_1 RWL_N LBL VDD VSS
+X0 q qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Cw0 q VSS 0.6204e-15
+Cw1 q VDD 0.4e-15
+Cw2 qb VSS 1.0e-15
+.ends gsb_pufcell_1

@@ -1,0 +1,73 @@
+# gusset-bits
+
+gusset-bits generates double-height (7.56 um) PUF, random-bit and tamper-sensor cells for IHP SG13G2.
+The cells sit in pairs of 3.78 um sg13g2_stdcell rows (VSS, VDD, VSS from bottom to top) on the site
+GsbSite2H, abut the kit's cells, and are routed by OpenROAD. Each cell is drawn by its own klayout.db
+script from one rule table, rules/sg13g2.csv, with no PCell and no kit cell.
+
+## Set-up and tests
+
+    make lib
+    make test
+
+`make lib` builds every cell that exists and its views under build/. `make test` runs the tests, then
+`signoff run signoff/gusset.toml`, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. Each
+target first makes .venv from $PYTHON_EXE (a Python with the klayout module) with
+--system-site-packages and installs the package with its test extras. CI runs `bash .ci/run`, which
+checks the machine's tools, runs `make test` and prints the verdict and signoff/pending.
+
+The project needs these tools of the machine:
+
+| tool | use |
+| --- | --- |
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, Liberty and specification checks |
+| KLayout's Python module, in $PYTHON_EXE | drawing the cells and reading layouts |
+| $PDK_ROOT/ihp-sg13g2 | layer table, device limits and the checks' decks |
+| Magic and Netgen | run by signoff for LVS and extraction |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. The library ends SIGNOFF OPEN while
+signoff/pending lists unmet items, and it lists every cell, row and fault of the plan not built yet.
+
+## Cells
+
+| cell | what it is | ports | size (um) | area (um2) |
+| --- | --- | --- | --- | --- |
+| gsb_pufcell_1 | PUF bit: cross-coupled pair read through a PMOS transfer gate onto LBL, a dummy PMOS on QB | RWL_N LBL VDD VSS | 2.88 x 7.56 | 21.77 |
+| gsb_tap2h | n-tap to VDD under the middle rail, substrate taps to VSS under both outer rails | VDD VSS | 0.96 x 7.56 | 7.26 |
+
+For comparison, the kit's sg13g2_dfrbpq_1 takes 48.99 um2, so one bit with its share of a tap every
+38.4 um is under half a flip-flop. The areas are signoff's figures from the run recorded below.
+
+gsb_pufcell_1 holds one finger of each device in each half, so each device straddles the middle rail.
+The QB side is the mirror image of the Q side on the device layers. Its devices are sg13_lv_nmos and
+sg13_lv_pmos of 0.3/0.13 um in two fingers of 0.15 um. The dummy PMOS on QB has its gate at VDD and its
+source at VSS, so that it leaks as the transfer gate does towards the low bit line. LBL is a Metal2 pin at
+x = 0.24 um, RWL_N a Metal1 pin in the lower half.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `gusset-bits build --cell pufcell --l 0.13 --fingers 2 --style mirrored` | the library cell; other values of --l, --w (device width over all fingers) and --fingers give a variant such as gsb_pufcell_1_l150_f2_m, with the hand-written CDL's sizes replaced |
+| `gusset-bits build --cell tap2h` | the tap |
+| `gusset-bits symmetry` | the mirror-symmetry check of the built bit, after `signoff extract signoff/gusset.toml gsb_pufcell_1` |
+| `gusset-bits milestone` | whether signoff's last report reaches the first release |
+
+`build` refuses, with one line and no file written, a finger under 0.15 um, a length under 0.13 um or over
+10 um (the kit's device limits), a value off the 0.005 um grid, fingers under 1, an unknown cell or
+style, and a missing PDK_ROOT. The mirrored style draws one or two fingers; more fingers are refused.
+
+The mirror-symmetry check asks exact mirror equality of Activ, GatPoly, pSD, NWell and Cont about the
+cell's vertical axis, and wiring capacitance of Q and QB within 2% in the netlist that signoff extracts.
+Q and QB cross the axis in the wiring, which is drawn in the lower half and turned by 180 degrees, with Q
+and QB exchanged, into the upper half.
+
+## Measured
+
+RUN_TABLE
+
+## Documents
+
+- doc/design_review.rst: each finding of the plan's design review with its case, fix and covering test.
+- study/review2: short simulations of the six cases of the plan's second review.
+- signoff/pending: every unmet item, with its reason.
