@@ -71,8 +71,6 @@ class Box:
     def center_y(self):
         return (self.bottom + self.top) / 2
 
-    def moved(self, dx=0.0, dy=0.0):
-        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
 
 
 class Drawing:
@@ -113,9 +111,6 @@ class Drawing:
     def contact(self, x, y):
         return self.square("Cont", x, y, self.rules.get("Cnt.a"))
 
-    def via1(self, x, y):
-        return self.square("Via1", x, y, self.rules.get("V1.a"))
-
     def pin(self, metal, net, box):
         """Metal with a pin shape over it and the net's label on the pin purpose."""
         self.box(metal, box)
@@ -128,17 +123,6 @@ class Drawing:
         partial = path.with_name(path.stem + ".partial" + path.suffix)
         self.layout.write(str(partial))
         partial.replace(path)
-
-
-@dataclass(frozen=True)
-class Strip:
-    """A transistor row: contacted pads and gates along x, on one horizontal Activ strip."""
-    pads: tuple       # pad boxes, left to right
-    gates: tuple      # (left, right) x of each gate
-    channel: Box      # the Activ under the gates, whose height is the finger width
-
-    def contact_y(self):
-        return self.channel.center_y
 
 
 def pad_size(rules):
@@ -160,30 +144,21 @@ def pad_gap(rules, width):
 
 
 def strip(drawing, left, y_mid, width, length, gates):
-    """Draw Activ and contacts for gates+1 pads starting at x = left; return the Strip.
+    """Activ and contacts of a transistor row, gates + 1 contacted pads from x = left.
 
     A finger narrower than a contacted pad gets pads of full size on a narrow channel.
     Wider fingers get a column of contacts in each pad."""
     rules = drawing.rules
     pad = pad_size(rules)
-    gap = pad_gap(rules, width)
     pitch = strip_pitch(rules, width, length)
     pad_height = max(pad, width)
-    pads = []
-    gate_spans = []
-    for index in range(gates + 1):
-        x = left + index * pitch
-        pads.append(Box(x, y_mid - pad_height / 2, x + pad, y_mid + pad_height / 2))
-        if index < gates:
-            gate_left = x + pad + gap
-            gate_spans.append((gate_left, gate_left + length))
-    channel = Box(left, y_mid - width / 2, pads[-1].right, y_mid + width / 2)
-    drawing.box("Activ", channel)
+    pads = [Box(left + index * pitch, y_mid - pad_height / 2,
+                left + index * pitch + pad, y_mid + pad_height / 2) for index in range(gates + 1)]
+    drawing.rect("Activ", left, y_mid - width / 2, pads[-1].right, y_mid + width / 2)
     for box in pads:
         drawing.box("Activ", box)
         for y in contact_column(rules, box):
             drawing.contact(box.center_x, y)
-    return Strip(pads=tuple(pads), gates=tuple(gate_spans), channel=channel)
 
 
 def contact_column(rules, box):

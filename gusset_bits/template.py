@@ -24,10 +24,6 @@ class Frame:
     def vdd(self):
         return Box(0.0, self.vdd_y - self.rail / 2, self.width, self.vdd_y + self.rail / 2)
 
-    def mirror_y(self, y):
-        """The same place in the upper row, which is the lower row flipped (MX)."""
-        return self.height - y
-
 
 def frame(rules, sites):
     return Frame(width=sites * rules.get("template.site_width"),
@@ -59,8 +55,3 @@ def draw_psd_bands(drawing, shape):
     drawing.rect("pSD", -overhang, rules.get("template.psd_high_bottom"),
                  shape.width + overhang, rules.get("template.psd_high_top"))
 
-
-def tapstrip_bands(rules, shape):
-    """The y ranges of the kit's tap strips along the frame's three rails."""
-    half = rules.get("template.tapstrip_half_height")
-    return [(y - half, y + half) for y in (0.0, shape.vdd_y, shape.height)]

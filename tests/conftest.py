@@ -17,13 +17,16 @@ def run_cli(*args, cwd=ROOT, env=None):
     return result.returncode, result.stdout, result.stderr
 
 
+def copy_project(target):
+    """A copy of the project's sources, without its build and its virtual environment."""
+    shutil.copytree(ROOT, target, ignore=shutil.ignore_patterns(
+        ".git", ".venv", "build", "__pycache__", ".pytest_cache", "*.egg-info"))
+    return target
+
+
 @pytest.fixture
 def project_copy(tmp_path):
-    """A copy of the project's sources, without its build and its virtual environment."""
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(
-        ".git", ".venv", "build", "__pycache__", ".pytest_cache", "*.egg-info"))
-    return copy
+    return copy_project(tmp_path / "project")
 
 
 def need(tool):

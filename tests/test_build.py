@@ -24,6 +24,7 @@ def written(tmp_path):
     (["--cell", "pufcell", "--w", "0.305"], "fingers off the 0.005 um grid"),
     (["--cell", "pufcell", "--fingers", "0"], "--fingers 0 is under 1"),
     (["--cell", "pufcell", "--w", "0.6", "--fingers", "3"], "draws 1 or 2 fingers"),
+    (["--cell", "pufcell", "--w", "2"], "leaves no room between the NMOS and PMOS strips"),
     (["--cell", "nokit"], "unknown cell 'nokit'"),
     (["--cell", "pufcell", "--style", "interleaved"], "unknown style 'interleaved'"),
     (["--cell", "tap2h", "--l", "0.15"], "takes no parameters"),

@@ -3,7 +3,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import CASES, run_cli, signoff_extract
+from conftest import CASES, copy_project, run_cli, signoff_extract
 from gusset_bits import symmetry
 from gusset_bits.draw import kit_layers
 from gusset_bits.symmetry import SymmetryError
@@ -14,11 +14,7 @@ CELL = "gsb_pufcell_1"
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """gsb_pufcell_1 and the tap built in a copy of the project, and the bit extracted there."""
-    import shutil
-    from conftest import ROOT
-    copy = tmp_path_factory.mktemp("built") / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(
-        ".git", ".venv", "build", "__pycache__", ".pytest_cache", "*.egg-info"))
+    copy = copy_project(tmp_path_factory.mktemp("built") / "project")
     for cell in ("pufcell", "tap2h"):
         code, _, err = run_cli("build", "--cell", cell, cwd=copy)
         assert code == 0, err

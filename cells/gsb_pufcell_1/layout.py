@@ -1,10 +1,9 @@
 """gsb_pufcell_1: PUF bit, a cross-coupled pair read through a PMOS transfer gate onto LBL.
 
-Each half of the double-height frame holds one finger of every device (with --fingers 2), so
-each device straddles the middle rail's axis. The Q side (N1, P1, transfer gate PT) lies left of
-the vertical axis and the QB side (N2, P2, dummy PD) is its mirror image on the right. The gate
-lines run unbroken through both halves. The cross-coupling is drawn in the lower half and turned
-by 180 degrees with Q and QB exchanged into the upper half, so that both nodes get the same wiring.
+With two fingers each half holds one finger of every device, the Q side (N1, P1, PT) left of the
+vertical axis and the QB side (N2, P2, dummy PD) its mirror image. The gate lines run through both
+halves. The cross-coupling is drawn in the lower half and turned by 180 degrees, with Q and QB
+exchanged, into the upper half, so that both nodes get the same wiring.
 """
 from dataclasses import dataclass
 
@@ -43,7 +42,7 @@ def plan(rules, params):
     m1_width = rules.get("M1.a")
     m1_space = rules.get("M1.b")
     m1_end = rules.get("M1.c1")
-    via_pad = rules.get("V1.a") + 2 * rules.get("V1.c")
+    via_enclosed = rules.get("V1.a") + 2 * rules.get("V1.c")
 
     # NMOS strip clear of the kit's tap strip and of the pSD over it, which a kit cell in the
     # row below brings up to the rail band's edge.
@@ -60,12 +59,12 @@ def plan(rules, params):
     # Stack in the gap: QB wire, gate contacts, Q wire; each wire clears the contact pads by M1.b.
     contact_pad_half = cont / 2 + m1_end
     wire_half = m1_width / 2
-    drain_pad_top = nmos_y + max(via_pad / 2, contacts_half(rules, pad_height) + m1_end)
+    drain_pad_top = nmos_y + max(via_enclosed / 2, contacts_half(rules, pad_height) + m1_end)
     qb_route_y = drain_pad_top + m1_space + wire_half
     gate_contact_y = qb_route_y + wire_half + m1_space + contact_pad_half
     gate_contact_y = max(gate_contact_y, nmos_y + pad_height / 2 + rules.get("Gat.d") + pad / 2)
     q_route_y = gate_contact_y + contact_pad_half + m1_space + wire_half
-    pmos_pad_bottom = pmos_y - max(via_pad / 2, contacts_half(rules, pad_height) + m1_end)
+    pmos_pad_bottom = pmos_y - max(via_enclosed / 2, contacts_half(rules, pad_height) + m1_end)
     if q_route_y + wire_half + m1_space > pmos_pad_bottom + 1e-9:
         raise DrawError(f"--w {params['w']} leaves no room between the NMOS and PMOS strips")
     if pmos_y - pad_height / 2 < rules.get("template.nwell_bottom") + rules.get("NW.c") - 1e-9:
@@ -138,6 +137,11 @@ def supply_pad(rules, x, y, pad_height, upward):
     return Box(x - half, y - rise, x + half, y + rise + end)
 
 
+def via_box(rules, x, y):
+    half = rules.get("V1.a") / 2
+    return Box(x - half, y - half, x + half, y + half)
+
+
 def wire(rules, x0, y0, x1, y1, width_rule="M1.a", end_rule="M1.c1"):
     """A straight wire between two centre points, reaching end caps past both."""
     half = rules.get(width_rule) / 2
@@ -151,106 +155,108 @@ def draw(drawing, params):
     rules = drawing.rules
     if params["fingers"] not in (1, 2):
         raise DrawError(f"--fingers {params['fingers']}: the mirrored style draws 1 or 2 fingers")
-    p = plan(rules, params)
-    shape = draw_frame(drawing, p.sites)
+    place = plan(rules, params)
+    shape = draw_frame(drawing, place.sites)
     draw_psd_bands(drawing, shape)
-    halves = Halves(drawing, p.axis, shape.height)
-    uppers = (False, True) if params["fingers"] == 2 else (False,)
+    halves = Halves(drawing, place.axis, shape.height)
+    both = params["fingers"] == 2
+    uppers = (False, True) if both else (False,)
     pad = pad_size(rules)
-    a = p.axis
-    step = p.pitch
-    height = shape.height
+    pad_height = max(pad, place.finger)
+    axis, pitch, height = place.axis, place.pitch, shape.height
 
     # Transistor strips: NMOS Q | VSS | QB, PMOS LBL | Q | VDD | QB | VSS.
     for upper in uppers:
         flip = (lambda y: height - y) if upper else (lambda y: y)
-        strip(drawing, a - step - pad / 2, flip(p.nmos_y), p.finger, p.length, 2)
-        strip(drawing, a - 2 * step - pad / 2, flip(p.pmos_y), p.finger, p.length, 4)
+        strip(drawing, axis - pitch - pad / 2, flip(place.nmos_y), place.finger, place.length, 2)
+        strip(drawing, axis - 2 * pitch - pad / 2, flip(place.pmos_y), place.finger, place.length, 4)
 
     # Gate lines, unbroken through both halves
     extension = rules.get("Gat.c")
-    low_end = p.nmos_y - p.finger / 2 - extension
-    high_end = height - low_end if params["fingers"] == 2 else p.pmos_y + p.finger / 2 + extension
-    word_end = p.pmos_y - p.finger / 2 - extension
-    word_top = height - word_end if params["fingers"] == 2 else p.word_line_y + pad / 2
-    half_length = p.length / 2
+    low_end = place.nmos_y - place.finger / 2 - extension
+    high_end = height - low_end if both else place.pmos_y + place.finger / 2 + extension
+    word_end = place.pmos_y - place.finger / 2 - extension
+    word_top = height - word_end if both else place.word_line_y + pad / 2
+    half_length = place.length / 2
     for sign in (-1, 1):
-        x = a + sign * step / 2
+        x = axis + sign * pitch / 2
         drawing.rect("GatPoly", x - half_length, low_end, x + half_length, high_end)
-        x = a + sign * 1.5 * step
+        x = axis + sign * 1.5 * pitch
         drawing.rect("GatPoly", x - half_length, word_end, x + half_length, word_top)
-        # Contact pads: cross-coupling (both lines alike) and RWL_N / dummy tie
-        for y in (p.gate_contact_y,) + ((height - p.gate_contact_y,) if params["fingers"] == 2 else ()):
-            drawing.square("GatPoly", a + sign * step / 2, y, pad)
-            drawing.contact(a + sign * step / 2, y)
-        drawing.square("GatPoly", x, p.word_line_y, pad)
-        drawing.contact(x, p.word_line_y)
+        # Contact pads: cross-coupling on both lines alike, RWL_N and the dummy's tie
+        for y in (place.gate_contact_y,) + ((height - place.gate_contact_y,) if both else ()):
+            drawing.square("GatPoly", axis + sign * pitch / 2, y, pad)
+            drawing.contact(axis + sign * pitch / 2, y)
+        drawing.square("GatPoly", x, place.word_line_y, pad)
+        drawing.contact(x, place.word_line_y)
 
     m1 = "Metal1"
-    via = rules.get("V1.a")
-    pad_height = max(pad, p.finger)
-    q_x, qb_x = a - step, a + step
-    q_gate_x, qb_gate_x = a + step / 2, a - step / 2
+    q_x, qb_x = axis - pitch, axis + pitch
+    q_gate_x, qb_gate_x = axis + pitch / 2, axis - pitch / 2
     for upper in uppers:
         # Centre pads to their rails
-        halves.mirror(m1, wire(rules, a, 0.0, a, p.nmos_y, end_rule=None), upper)
-        halves.mirror(m1, supply_pad(rules, a, p.nmos_y, pad_height, upward=False), upper)
-        halves.mirror(m1, wire(rules, a, p.pmos_y, a, shape.vdd_y, end_rule=None), upper)
-        halves.mirror(m1, supply_pad(rules, a, p.pmos_y, pad_height, upward=True), upper)
+        halves.mirror(m1, wire(rules, axis, 0.0, axis, place.nmos_y, end_rule=None), upper)
+        halves.mirror(m1, supply_pad(rules, axis, place.nmos_y, pad_height, upward=False), upper)
+        halves.mirror(m1, wire(rules, axis, place.pmos_y, axis, shape.vdd_y, end_rule=None), upper)
+        halves.mirror(m1, supply_pad(rules, axis, place.pmos_y, pad_height, upward=True), upper)
         # Drain pads of Q and QB with their vias to Metal2, long enough for M1.d toward the axis
         for x in (q_x, qb_x):
-            for y in (p.nmos_y, p.pmos_y):
-                halves.mirror(m1, via_pad(rules, x, y, pad_height, length=True, toward=a), upper)
-                halves.mirror("Via1", Box(x - via / 2, y - via / 2, x + via / 2, y + via / 2), upper)
+            for y in (place.nmos_y, place.pmos_y):
+                halves.mirror(m1, via_pad(rules, x, y, pad_height, length=True, toward=axis), upper)
+                halves.mirror("Via1", via_box(rules, x, y), upper)
         # Cross-coupling, turned into the upper half with Q and QB exchanged
-        for box in (wire(rules, q_x, p.q_route_y, q_x, p.pmos_y, end_rule=None),
-                    wire(rules, q_x, p.q_route_y, q_gate_x, p.q_route_y, end_rule=None),
-                    wire(rules, q_gate_x, p.gate_contact_y, q_gate_x, p.q_route_y, end_rule=None),
-                    contact_pad(rules, q_gate_x, p.gate_contact_y, horizontal=False),
-                    wire(rules, qb_x, p.nmos_y, qb_x, p.qb_route_y, end_rule=None),
-                    wire(rules, qb_x, p.qb_route_y, qb_gate_x, p.qb_route_y, end_rule=None),
-                    wire(rules, qb_gate_x, p.qb_route_y, qb_gate_x, p.gate_contact_y, end_rule=None),
-                    contact_pad(rules, qb_gate_x, p.gate_contact_y, horizontal=False)):
+        for box in (wire(rules, q_x, place.q_route_y, q_x, place.pmos_y, end_rule=None),
+                    wire(rules, q_x, place.q_route_y, q_gate_x, place.q_route_y, end_rule=None),
+                    wire(rules, q_gate_x, place.gate_contact_y, q_gate_x, place.q_route_y,
+                         end_rule=None),
+                    contact_pad(rules, q_gate_x, place.gate_contact_y, horizontal=False),
+                    wire(rules, qb_x, place.nmos_y, qb_x, place.qb_route_y, end_rule=None),
+                    wire(rules, qb_x, place.qb_route_y, qb_gate_x, place.qb_route_y, end_rule=None),
+                    wire(rules, qb_gate_x, place.qb_route_y, qb_gate_x, place.gate_contact_y,
+                         end_rule=None),
+                    contact_pad(rules, qb_gate_x, place.gate_contact_y, horizontal=False)):
             halves.turn(m1, box, upper)
 
     # RWL_N pin and the dummy gate's tie to VDD, mirror images on the device layers
-    word_x = a - 1.5 * step
-    contact = contact_pad(rules, word_x, p.word_line_y, horizontal=True)
+    word_x = axis - 1.5 * pitch
+    contact = contact_pad(rules, word_x, place.word_line_y, horizontal=True)
     drawing.pin(m1, "RWL_N", Box(rules.get("template.edge_metal1"), contact.bottom,
                                  contact.right, contact.top))
-    tie_x = a + 1.5 * step
-    drawing.box(m1, contact_pad(rules, tie_x, p.word_line_y, horizontal=True))
-    drawing.box(m1, wire(rules, tie_x, p.word_line_y, tie_x, shape.vdd_y, end_rule=None))
+    tie_x = axis + 1.5 * pitch
+    drawing.box(m1, contact_pad(rules, tie_x, place.word_line_y, horizontal=True))
+    drawing.box(m1, wire(rules, tie_x, place.word_line_y, tie_x, shape.vdd_y, end_rule=None))
 
     # LBL on Metal2 at the first track, joined to both LBL pads; a VSS strap as its mirror image
     track = rules.get("template.pin_offset")
-    m2_top = (height - p.pmos_y if params["fingers"] == 2
-              else p.pmos_y + snap_up(rules.get("M2.d") / rules.get("M2.a")))
-    for net, pad_x, track_x in (("LBL", a - 2 * step, track),
-                                ("VSS", a + 2 * step, shape.width - track)):
-        line = wire(rules, track_x, p.pmos_y, track_x, m2_top, width_rule="M2.a", end_rule="M2.c1")
+    m2_top = (height - place.pmos_y if both
+              else place.pmos_y + snap_up(rules.get("M2.d") / rules.get("M2.a")))
+    for net, pad_x, track_x in (("LBL", axis - 2 * pitch, track),
+                                ("VSS", axis + 2 * pitch, shape.width - track)):
+        line = wire(rules, track_x, place.pmos_y, track_x, m2_top, width_rule="M2.a",
+                    end_rule="M2.c1")
         if net == "LBL":
             drawing.pin("Metal2", net, line)
         else:
             drawing.box("Metal2", line)
         for upper in uppers:
-            halves.mirror(m1, via_pad(rules, pad_x, p.pmos_y, pad_height, x_to=track_x,
-                                      length=True, toward=a), upper)
-            halves.mirror("Via1", Box(track_x - via / 2, p.pmos_y - via / 2,
-                                      track_x + via / 2, p.pmos_y + via / 2), upper)
+            halves.mirror(m1, via_pad(rules, pad_x, place.pmos_y, pad_height, x_to=track_x,
+                                      length=True, toward=axis), upper)
+            halves.mirror("Via1", via_box(rules, track_x, place.pmos_y), upper)
 
     # The dummy's source drops to VSS. A VSS stub below LBL's pad is its mirror image, so that
     # Q and QB see the same wiring around them.
-    left, right = a - 2 * step, a + 2 * step
-    stub_top = (p.pmos_y - max(via / 2 + rules.get("V1.c"), contacts_half(rules, pad_height))
+    left, right = axis - 2 * pitch, axis + 2 * pitch
+    stub_top = (place.pmos_y - max(rules.get("V1.a") / 2 + rules.get("V1.c"),
+                                   contacts_half(rules, pad_height))
                 - rules.get("M1.b"))
     for upper in uppers:
-        halves.mirror(m1, wire(rules, right, 0.0, right, p.pmos_y, end_rule=None), upper)
+        halves.mirror(m1, wire(rules, right, 0.0, right, place.pmos_y, end_rule=None), upper)
         halves.mirror(m1, wire(rules, left, 0.0, left, stub_top - rules.get("M1.a") / 2,
                                end_rule=None), upper)
 
     # Q and QB on Metal2 through both halves
-    m2_end = height - p.nmos_y if params["fingers"] == 2 else p.pmos_y
+    m2_end = height - place.nmos_y if both else place.pmos_y
     for x in (q_x, qb_x):
-        drawing.box("Metal2", wire(rules, x, p.nmos_y, x, m2_end, width_rule="M2.a", end_rule="M2.c1"))
+        drawing.box("Metal2", wire(rules, x, place.nmos_y, x, m2_end, width_rule="M2.a",
+                                   end_rule="M2.c1"))
     return shape

@@ -64,7 +64,21 @@ and QB exchanged, into the upper half.
 
 ## Measured
 
-RUN_TABLE
+The times below are from `bash .ci/run` on a fresh clone of main, with an empty HOME, on this machine:
+once on its 8 cores and once held to 2 cores with `taskset -c 0,1`. Both runs ended SIGNOFF OPEN, with
+every failing item on signoff/pending.
+
+| step | 8 cores | 2 cores | plan's share on 2 cores |
+| --- | --- | --- | --- |
+| set-up: .venv and the package with its test extras | 18 s | 18 s | 5 min for set-up, tests and rules check |
+| `make lib`: build, LEF, `signoff extract` | 3 s | 3 s | 2 min |
+| `make test`: `make lib` again, pytest (70 tests), `signoff run` | 48 s | 69 s | |
+| of which pytest | 19 s | 20 s | |
+| of which `signoff run` (DRC and abutment run side by side) | 25 s | 45 s | 12 min for the drawn checks and the block |
+| whole .ci/run | 68 s | 90 s | 60 min |
+
+The 2-core run's signoff report gives gsb_pufcell_1 6.03 fF of wiring capacitance (its pex figure), and
+`make symmetry` in the same clone measures 2.923 fF on Q against 2.934 fF on QB, 0.36% apart.
 
 ## Documents
 
