@@ -70,14 +70,14 @@ every failing item on signoff/pending.
 
 | step | 8 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package with its test extras | 18 s | 18 s | 5 min for set-up, tests and rules check |
-| `make lib`: build, LEF, `signoff extract` | 3 s | 3 s | 2 min |
-| `make test`: `make lib` again, pytest (70 tests), `signoff run` | 48 s | 69 s | |
-| of which pytest | 19 s | 20 s | |
-| of which `signoff run` (DRC and abutment run side by side) | 25 s | 45 s | 12 min for the drawn checks and the block |
-| whole .ci/run | 68 s | 90 s | 60 min |
+| set-up: .venv and the package with its test extras | 20 s | 19 s | 5 min for set-up, tests and rules check |
+| `make lib`: build, LEF, `signoff extract` | 3 s | 4 s | 2 min |
+| `make test`: `make lib` again, pytest (70 tests), `signoff run` | 46 s | 75 s | |
+| of which pytest | 18 s | 20 s | |
+| of which `signoff run`, the remainder (DRC and abutment run side by side) | 25 s | 51 s | 12 min for the drawn checks and the block |
+| whole .ci/run | 68 s | 99 s | 60 min |
 
-The 2-core run's signoff report gives gsb_pufcell_1 6.03 fF of wiring capacitance (its pex figure), and
+The 2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure), and
 `make symmetry` in the same clone measures 2.923 fF on Q against 2.934 fF on QB, 0.36% apart.
 
 ## Documents
