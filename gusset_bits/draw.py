@@ -72,7 +72,6 @@ class Box:
         return (self.bottom + self.top) / 2
 
 
-
 class Drawing:
     """One cell being drawn; coordinates in um."""
 
