@@ -11,7 +11,7 @@ GUSSET := $(PYTHON) -m gusset_bits
 CELLS := pufcell tap2h
 BUILT := gsb_pufcell_1 gsb_tap2h
 
-.PHONY: lib test symmetry views clean
+.PHONY: lib rules test symmetry views clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
@@ -25,7 +25,12 @@ lib: $(VENV)/installed
 symmetry: lib
 	$(GUSSET) symmetry
 
-test: lib
+# Every row of the rule table against the kit's DRC deck
+rules: $(VENV)/installed
+	mkdir -p build
+	$(GUSSET) rules check | tee build/rules.txt
+
+test: lib rules
 	$(PYTHON) -m pytest -q
 	signoff run signoff/gusset.toml | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -50,8 +50,17 @@ Findings of the design review
      - high
      - Each row has a side and is stepped past its value on that side, in its rule's net context. The
        deck runs the main and extra rules. Template rows are drawn at value beside kit cells and must be
-       clean.
-     - Step 2, rules check (not built yet).
+       clean. Three rows are flagged past their value by a second kit rule whose own definition covers
+       the same figure (Gat.a1 and Gat.a2 with Gat.a, V1.c with V1.c1), and the check asks for exactly
+       that pair. doc/rules_check.rst gives the details.
+     - gusset_bits/rulecheck.py (gusset-bits rules check, run by make test in CI) proves all 68 rows
+       against the kit's deck, main and extra rules. Tests in tests/test_rulecheck.py run the deck on a
+       copy of the table with M1.a one step too small: test_deck_passes_minimum_rule (M1.b),
+       test_deck_passes_maximum_rule (LU.b, stepped above 20 um), test_deck_passes_same_net_rule (NW.b
+       with both wells tied in Metal1), test_deck_passes_template_row (template.rail_width beside
+       sg13g2_nand2_1 and sg13g2_fill_1) and test_deck_fails_row_one_step_too_small. The verdict and
+       report tests (test_past_flagged_by_another_rule_fails, test_marker_outside_every_structure_fails_the_check,
+       test_bad_report_fails, test_unfinished_run_fails and others) use hand-written reports.
    * - DR-4
      - Metal2 pins miss the platform's Metal2 tracks
      - The platform lays Metal2 tracks at 0.42 um pitch, so the cells' Metal2 pins on the 0.48 um site

@@ -4,7 +4,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .draw import DrawError, kit_file
+from .draw import TOLERANCE, DrawError, kit_file
 from .rules import GRID, on_grid
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,24 +51,19 @@ def kind(short):
     return KINDS[short]
 
 
-def kit_device_limits():
-    """Width and length limits of sg13_lv_nmos and sg13_lv_pmos from the kit's technology file."""
+def kit_length_limit():
+    """Longest channel of sg13_lv_nmos and sg13_lv_pmos in the kit's technology file, in um."""
     path = kit_file("libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
     try:
         parameters = json.loads(path.read_text())["techParams"]
+        return min(float(parameters[key].rstrip("u")) for key in ("nmos_maxL", "pmos_maxL"))
     except (OSError, ValueError, KeyError):
         raise DrawError(f"{path}: cannot read the kit's device limits") from None
 
-    def micron(key):
-        return float(parameters[key].rstrip("u"))
 
-    return {"min_w": max(micron("nmos_minW"), micron("pmos_minW")),
-            "min_l": max(micron("nmos_minL"), micron("pmos_minL")),
-            "max_l": min(micron("nmos_maxL"), micron("pmos_maxL"))}
-
-
-def resolve(cell, given):
-    """Check the given parameters against the cell and the kit; return (name, parameters)."""
+def resolve(cell, given, rules):
+    """Check the given parameters against the cell, the rule table and the kit's models;
+    return (name, parameters)."""
     given = {key: value for key, value in given.items() if value is not None}
     if not cell.defaults:
         if given:
@@ -78,22 +73,24 @@ def resolve(cell, given):
     if unknown:
         raise ParameterError(f"{cell.name} takes no parameter {', '.join(unknown)}")
     params = dict(cell.defaults, **given)
-    limits = kit_device_limits()
+    min_length = max(rules.get("Gat.a1"), rules.get("Gat.a2"))
+    min_width = rules.get("Act.a")
+    max_length = kit_length_limit()
     length, width, fingers, style = params["l"], params["w"], params["fingers"], params["style"]
     if style not in cell.styles:
         raise ParameterError(f"unknown style {style!r}; {cell.name} has {', '.join(cell.styles)}")
     for key, value in (("l", length), ("w", width)):
         if not on_grid(value):
             raise ParameterError(f"--{key} {value} is off the {GRID} um grid")
-    if length < limits["min_l"] - 1e-9:
-        raise ParameterError(f"--l {length} is under the kit's minimum length {limits['min_l']} um")
-    if length > limits["max_l"] + 1e-9:
-        raise ParameterError(f"--l {length} is over the models' maximum length {limits['max_l']} um")
+    if length < min_length - TOLERANCE:
+        raise ParameterError(f"--l {length} is under the kit's minimum length {min_length} um")
+    if length > max_length + TOLERANCE:
+        raise ParameterError(f"--l {length} is over the models' maximum length {max_length} um")
     if fingers < 1:
         raise ParameterError(f"--fingers {fingers} is under 1")
-    if width / fingers < limits["min_w"] - 1e-9:
+    if width / fingers < min_width - TOLERANCE:
         raise ParameterError(f"--w {width} in {fingers} fingers gives fingers under "
-                             f"the kit's minimum width {limits['min_w']} um")
+                             f"the kit's minimum width {min_width} um")
     if not on_grid(width / fingers):
         raise ParameterError(f"--w {width} in {fingers} fingers gives fingers off the {GRID} um grid")
     if params == cell.defaults:

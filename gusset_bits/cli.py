@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, lef, milestone, spice, symmetry
+from . import cells, lef, milestone, rulecheck, spice, symmetry
 from .draw import DrawError, Drawing
 from .rules import RuleError, load
 
@@ -12,9 +12,9 @@ BUILD = Path("build")
 
 def build(args):
     cell = cells.kind(args.cell)
-    name, params = cells.resolve(cell, {"l": args.l, "w": args.w, "fingers": args.fingers,
-                                        "style": args.style})
     rules = load(args.rules) if args.rules else load()
+    name, params = cells.resolve(cell, {"l": args.l, "w": args.w, "fingers": args.fingers,
+                                        "style": args.style}, rules)
     layout = cell.layout_module()
     drawing = Drawing(name, rules)
     layout.draw(drawing, params)
@@ -41,6 +41,13 @@ def mirror(args):
     result = symmetry.check(gds, netlist, args.cell)
     print("\n".join(result.lines()))
     return 0 if result.passed else 1
+
+
+def rules_check(args):
+    table = load(args.rules) if args.rules else load()
+    outcome = rulecheck.check(table, Path(args.run_dir))
+    print("\n".join(outcome.lines()))
+    return 0 if outcome.passed else 1
 
 
 def write_whole(path, text):
@@ -73,6 +80,12 @@ def parser():
     check.add_argument("--gds", help="default build/gds/CELL.gds")
     check.add_argument("--netlist", help="default build/extracted/CELL.spice, from signoff extract")
     check.set_defaults(run=mirror)
+    table = commands.add_parser("rules", help="the rule table")
+    table_commands = table.add_subparsers(dest="action", required=True)
+    proof = table_commands.add_parser("check", help="prove every row against the kit's DRC deck")
+    proof.add_argument("--rules", help="rule table (default rules/sg13g2.csv)")
+    proof.add_argument("--run-dir", default=str(BUILD / "rules"), help="drawings and deck runs")
+    proof.set_defaults(run=rules_check)
     first = commands.add_parser("milestone", help="whether signoff's report reaches the first release")
     first.add_argument("--report", default=str(BUILD / "signoff" / "gusset" / "report.json"))
     first.set_defaults(run=release)
@@ -84,7 +97,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (cells.ParameterError, DrawError, RuleError, spice.SpiceError, lef.LefError,
-            symmetry.SymmetryError, milestone.MilestoneError) as error:
+            symmetry.SymmetryError, milestone.MilestoneError, rulecheck.CheckError) as error:
         print(f"gusset-bits: {error}", file=sys.stderr)
         return 2
 

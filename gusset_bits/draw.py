@@ -10,6 +10,8 @@ from .rules import GRID
 
 KIT = "ihp-sg13g2"
 DBU = 0.001
+# Slack for comparisons of lengths computed in floating point, far below the grid.
+TOLERANCE = 1e-9
 
 
 class DrawError(Exception):
@@ -165,7 +167,7 @@ def contact_column(rules, box):
     size = rules.get("Cnt.a")
     space = rules.get("Cnt.b")
     room = box.top - box.bottom - 2 * rules.get("Cnt.c")
-    count = max(1, int((room + space + 1e-9) // (size + space)))
+    count = max(1, int((room + space + TOLERANCE) // (size + space)))
     if count == 1:
         return [box.center_y]
     first = box.bottom + rules.get("Cnt.c") + size / 2
@@ -175,9 +177,9 @@ def contact_column(rules, box):
 
 
 def snap_down(value):
-    return int(value / GRID + 1e-9) * GRID
+    return int(value / GRID + TOLERANCE) * GRID
 
 
 def snap_up(value):
     steps = value / GRID
-    return (int(steps) + (0 if abs(steps - int(steps)) < 1e-9 else 1)) * GRID
+    return (int(steps) + (0 if abs(steps - int(steps)) < TOLERANCE else 1)) * GRID

@@ -7,7 +7,7 @@ exchanged, into the upper half, so that both nodes get the same wiring.
 """
 from dataclasses import dataclass
 
-from gusset_bits.draw import Box, DrawError, pad_size, snap_up, strip, strip_pitch
+from gusset_bits.draw import TOLERANCE, Box, DrawError, pad_size, snap_up, strip, strip_pitch
 from gusset_bits.template import draw_frame, draw_psd_bands
 
 
@@ -35,7 +35,7 @@ def plan(rules, params):
     pad_height = max(pad, finger)
     site = rules.get("template.site_width")
     span = 4 * pitch + pad + 2 * rules.get("template.edge_activ")
-    sites = int(span / site - 1e-9) + 1
+    sites = int(span / site - TOLERANCE) + 1
     axis = sites * site / 2
 
     cont = rules.get("Cnt.a")
@@ -65,9 +65,9 @@ def plan(rules, params):
     gate_contact_y = max(gate_contact_y, nmos_y + pad_height / 2 + rules.get("Gat.d") + pad / 2)
     q_route_y = gate_contact_y + contact_pad_half + m1_space + wire_half
     pmos_pad_bottom = pmos_y - max(via_enclosed / 2, contacts_half(rules, pad_height) + m1_end)
-    if q_route_y + wire_half + m1_space > pmos_pad_bottom + 1e-9:
+    if q_route_y + wire_half + m1_space > pmos_pad_bottom + TOLERANCE:
         raise DrawError(f"--w {params['w']} leaves no room between the NMOS and PMOS strips")
-    if pmos_y - pad_height / 2 < rules.get("template.nwell_bottom") + rules.get("NW.c") - 1e-9:
+    if pmos_y - pad_height / 2 < rules.get("template.nwell_bottom") + rules.get("NW.c") - TOLERANCE:
         raise DrawError(f"--w {params['w']} gives a PMOS strip that leaves the NWell band")
     word_line_y = pmos_y + pad_height / 2 + rules.get("Gat.d") + pad / 2
     return Plan(sites=sites, axis=axis, pitch=pitch, finger=finger, length=length,
@@ -181,7 +181,7 @@ def draw(drawing, params):
     for sign in (-1, 1):
         x = axis + sign * pitch / 2
         drawing.rect("GatPoly", x - half_length, low_end, x + half_length, high_end)
-        x = axis + sign * 1.5 * pitch
+        x = axis + sign * 3 * pitch / 2
         drawing.rect("GatPoly", x - half_length, word_end, x + half_length, word_top)
         # Contact pads: cross-coupling on both lines alike, RWL_N and the dummy's tie
         for y in (place.gate_contact_y,) + ((height - place.gate_contact_y,) if both else ()):
@@ -218,11 +218,11 @@ def draw(drawing, params):
             halves.turn(m1, box, upper)
 
     # RWL_N pin and the dummy gate's tie to VDD, mirror images on the device layers
-    word_x = axis - 1.5 * pitch
+    word_x = axis - 3 * pitch / 2
     contact = contact_pad(rules, word_x, place.word_line_y, horizontal=True)
     drawing.pin(m1, "RWL_N", Box(rules.get("template.edge_metal1"), contact.bottom,
                                  contact.right, contact.top))
-    tie_x = axis + 1.5 * pitch
+    tie_x = axis + 3 * pitch / 2
     drawing.box(m1, contact_pad(rules, tie_x, place.word_line_y, horizontal=True))
     drawing.box(m1, wire(rules, tie_x, place.word_line_y, tie_x, shape.vdd_y, end_rule=None))
 

@@ -10,8 +10,9 @@ script from one rule table, rules/sg13g2.csv, with no PCell and no kit cell.
     make lib
     make test
 
-`make lib` builds every cell that exists and its views under build/. `make test` runs the tests, then
-`signoff run signoff/gusset.toml`, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. Each
+`make lib` builds every cell that exists and its views under build/. `make test` runs the rules check,
+the tests and then `signoff run signoff/gusset.toml`, and fails unless the rules check passes and the
+verdict is SIGNOFF PASS or SIGNOFF OPEN. Each
 target first makes .venv from $PYTHON_EXE (a Python with the klayout module) with
 --system-site-packages and installs the package with its test extras. CI runs `bash .ci/run`, which
 checks the machine's tools, runs `make test` and prints the verdict and signoff/pending.
@@ -22,7 +23,7 @@ The project needs these tools of the machine:
 | --- | --- |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, Liberty and specification checks |
 | KLayout's Python module, in $PYTHON_EXE | drawing the cells and reading layouts |
-| $PDK_ROOT/ihp-sg13g2 | layer table, device limits and the checks' decks |
+| $PDK_ROOT/ihp-sg13g2 | layer table, device limits, the kit's cells and DRC deck for the rules check, and the decks that signoff runs |
 | Magic and Netgen | run by signoff for LVS and extraction |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The library ends SIGNOFF OPEN while
@@ -48,13 +49,14 @@ x = 0.24 um, RWL_N a Metal1 pin in the lower half.
 
 | command | does |
 | --- | --- |
+| `gusset-bits rules check` | proves every row of rules/sg13g2.csv against the kit's DRC deck (doc/rules_check.rst); `make rules` runs it |
 | `gusset-bits build --cell pufcell --l 0.13 --fingers 2 --style mirrored` | the library cell; other values of --l, --w (device width over all fingers) and --fingers give a variant such as gsb_pufcell_1_l150_f2_m, with the hand-written CDL's sizes replaced |
 | `gusset-bits build --cell tap2h` | the tap |
 | `gusset-bits symmetry` | the mirror-symmetry check of the built bit, after `signoff extract signoff/gusset.toml gsb_pufcell_1` |
 | `gusset-bits milestone` | whether signoff's last report reaches the first release |
 
-`build` refuses, with one line and no file written, a finger under 0.15 um, a length under 0.13 um or over
-10 um (the kit's device limits), a value off the 0.005 um grid, fingers under 1, an unknown cell or
+`build` refuses, with one line and no file written, a finger under 0.15 um (Act.a), a length under
+0.13 um (Gat.a1 and Gat.a2) or over 10 um (the kit's models), a value off the 0.005 um grid, fingers under 1, an unknown cell or
 style, and a missing PDK_ROOT. The mirrored style draws one or two fingers; more fingers are refused.
 
 The mirror-symmetry check asks exact mirror equality of Activ, GatPoly, pSD, NWell and Cont about the
@@ -82,6 +84,7 @@ The 2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (
 
 ## Documents
 
+- doc/rules_check.rst: the rule table and how the rules check proves it.
 - doc/design_review.rst: each finding of the plan's design review with its case, fix and covering test.
 - study/review2: short simulations of the six cases of the plan's second review.
 - signoff/pending: every unmet item, with its reason.
