@@ -98,8 +98,32 @@ class Pen:
 # one direction, because the deck derives a buried layer from wider wells and its NBL rules
 # would then fire on the ties.
 
-def nwell_width(pen, d):
-    pen.rect("NWell", 3.0, 2.0, 3.0 + d, 6.0)
+def line(layer, tie=False):
+    """One line of width d, with a substrate tie for Activ."""
+    def draw(pen, d):
+        pen.rect(layer, 3.0, 2.0, 3.0 + d, 6.0)
+        if tie:
+            pen.ptap(7.5, 4.0)
+    return draw
+
+
+def pair(layer, width, length, tie=False):
+    """Two lines of the given width and length, d apart."""
+    def draw(pen, d):
+        pen.rect(layer, 3.0 - width, 3.0, 3.0, 3.0 + length)
+        pen.rect(layer, 3.0 + d, 3.0, 3.0 + d + width, 3.0 + length)
+        if tie:
+            pen.ptap(7.5, 4.0)
+    return draw
+
+
+def patch(layer, tie=False):
+    """A rectangle of sides w and h."""
+    def draw(pen, w, h):
+        pen.rect(layer, 3.0, 3.0, 3.0 + w, 3.0 + h)
+        if tie:
+            pen.ptap(7.5, 4.0)
+    return draw
 
 
 def nwell_space(pen, d):
@@ -136,37 +160,12 @@ def nwell_space_ptap(pen, d):
     pen.rect("pSD", 4.9 + d, 3.65, 5.6 + d, 4.35)
 
 
-def activ_width(pen, d):
-    pen.rect("Activ", 3.0, 2.0, 3.0 + d, 6.0)
-    pen.ptap(7.0, 4.0)
-
-
-def activ_space(pen, d):
-    pen.rect("Activ", 2.0, 3.0, 3.0, 5.0)
-    pen.rect("Activ", 3.0 + d, 3.0, 4.0 + d, 5.0)
-    pen.ptap(7.5, 4.0)
-
-
-def activ_area(pen, w, h):
-    pen.rect("Activ", 3.0, 3.0, 3.0 + w, 3.0 + h)
-    pen.ptap(7.0, 4.0)
-
-
-def gatpoly_width(pen, d):
-    pen.rect("GatPoly", 3.0, 2.0, 3.0 + d, 5.0)
-
-
 def nfet_length(pen, d):
     pen.nmos(3.5, d)
 
 
 def pfet_length(pen, d):
     pen.pmos(3.5, d)
-
-
-def gatpoly_space(pen, d):
-    pen.rect("GatPoly", 3.0, 2.0, 3.3, 5.0)
-    pen.rect("GatPoly", 3.3 + d, 2.0, 3.6 + d, 5.0)
 
 
 def gatpoly_extension(pen, d):
@@ -177,19 +176,6 @@ def gatpoly_space_activ(pen, d):
     pen.rect("Activ", 2.0, 3.0, 3.0, 4.0)
     pen.rect("GatPoly", 3.0 + d, 2.5, 3.3 + d, 4.5)
     pen.ptap(7.0, 4.0)
-
-
-def gatpoly_area(pen, w, h):
-    pen.rect("GatPoly", 3.0, 3.0, 3.0 + w, 3.0 + h)
-
-
-def psd_width(pen, d):
-    pen.rect("pSD", 3.0, 2.0, 3.0 + d, 6.0)
-
-
-def psd_space(pen, d):
-    pen.rect("pSD", 2.0, 3.0, 3.0, 5.0)
-    pen.rect("pSD", 3.0 + d, 3.0, 4.0 + d, 5.0)
 
 
 def psd_enclosure_nwell(pen, d):
@@ -230,10 +216,6 @@ def psd_space_ngate(pen, d):
     # The pSD below the channel holds the structure's substrate tie.
     pen.rect("pSD", 2.0, 1.5, 5.0, 3.5 - d)
     pen.rect("Activ", 3.25, 1.8, 3.75, 2.3)
-
-
-def psd_area(pen, w, h):
-    pen.rect("pSD", 3.0, 3.0, 3.0 + w, 3.0 + h)
 
 
 def psd_tie(pen):
@@ -292,23 +274,10 @@ def psd_overlap_pcontact(pen, d):
     pen.rect("pSD", 1.7, 3.2, 2.76 + d, 4.8)
 
 
-def metal1_width(pen, d):
-    pen.rect("Metal1", 3.0, 2.0, 3.0 + d, 4.0)
-
-
-def metal1_space(pen, d):
-    pen.rect("Metal1", 3.0, 3.0, 3.16, 3.8)
-    pen.rect("Metal1", 3.16 + d, 3.0, 3.32 + d, 3.8)
-
-
 def metal1_endcap(pen, d):
     psd_tie(pen)
     pen.rect("Cont", 3.42, 3.42, 3.58, 3.58)
     pen.rect("Metal1", 3.42, 3.42 - d, 3.58, 4.08)
-
-
-def metal1_area(pen, w, h):
-    pen.rect("Metal1", 3.0, 3.0, 3.0 + w, 3.0 + h)
 
 
 def metal1_wide_space(pen, d):
@@ -341,15 +310,6 @@ def via1_metal1_endcap(pen, d):
     pen.rect("Metal2", 3.0, 3.0, 3.6, 3.6)
 
 
-def metal2_width(pen, d):
-    pen.rect("Metal2", 3.0, 2.0, 3.0 + d, 4.0)
-
-
-def metal2_space(pen, d):
-    pen.rect("Metal2", 3.0, 3.0, 3.2, 3.8)
-    pen.rect("Metal2", 3.2 + d, 3.0, 3.4 + d, 3.8)
-
-
 def via1_metal2_enclosure(pen, d):
     pen.rect("Via1", 3.2, 3.2, 3.39, 3.39)
     pen.rect("Metal1", 3.0, 3.0, 3.6, 3.6)
@@ -360,10 +320,6 @@ def via1_metal2_endcap(pen, d):
     pen.rect("Via1", 3.2, 3.2, 3.39, 3.39)
     pen.rect("Metal1", 3.0, 3.0, 3.6, 3.6)
     pen.rect("Metal2", 3.195, 3.2 - d, 3.395, 3.99)
-
-
-def metal2_area(pen, w, h):
-    pen.rect("Metal2", 3.0, 3.0, 3.0 + w, 3.0 + h)
 
 
 def pactiv_to_ntap(pen, d):
@@ -390,31 +346,31 @@ class Recipe:
 
 
 RECIPES = {
-    "NW.a": Recipe(nwell_width),
+    "NW.a": Recipe(line("NWell")),
     "NW.b": Recipe(nwell_space),
     "NW.c": Recipe(nwell_enclosure_pactiv),
     "NW.d": Recipe(nwell_space_nactiv),
     "NW.e": Recipe(nwell_enclosure_ntap),
     "NW.f": Recipe(nwell_space_ptap),
-    "Act.a": Recipe(activ_width),
-    "Act.b": Recipe(activ_space),
-    "Act.d": Recipe(activ_area),
-    "Gat.a": Recipe(gatpoly_width),
+    "Act.a": Recipe(line("Activ", tie=True)),
+    "Act.b": Recipe(pair("Activ", WIDE, LONG, tie=True)),
+    "Act.d": Recipe(patch("Activ", tie=True)),
+    "Gat.a": Recipe(line("GatPoly")),
     "Gat.a1": Recipe(nfet_length, also=("Gat.a",)),
     "Gat.a2": Recipe(pfet_length, also=("Gat.a",)),
-    "Gat.b": Recipe(gatpoly_space),
+    "Gat.b": Recipe(pair("GatPoly", 0.3, 3.0)),
     "Gat.c": Recipe(gatpoly_extension),
     "Gat.d": Recipe(gatpoly_space_activ),
-    "Gat.e": Recipe(gatpoly_area),
-    "pSD.a": Recipe(psd_width),
-    "pSD.b": Recipe(psd_space),
+    "Gat.e": Recipe(patch("GatPoly")),
+    "pSD.a": Recipe(line("pSD")),
+    "pSD.b": Recipe(pair("pSD", WIDE, LONG)),
     "pSD.c": Recipe(psd_enclosure_nwell),
     "pSD.c1": Recipe(psd_enclosure_pwell),
     "pSD.d": Recipe(psd_space_nactiv),
     "pSD.d1": Recipe(psd_space_ntap),
     "pSD.i": Recipe(psd_enclosure_pgate),
     "pSD.j": Recipe(psd_space_ngate),
-    "pSD.k": Recipe(psd_area),
+    "pSD.k": Recipe(patch("pSD")),
     "Cnt.a": Recipe(contact_width),
     "Cnt.b": Recipe(contact_space),
     "Cnt.c": Recipe(contact_activ_enclosure),
@@ -423,20 +379,20 @@ RECIPES = {
     "Cnt.f": Recipe(contact_space_gate),
     "Cnt.g1": Recipe(psd_space_ncontact),
     "Cnt.g2": Recipe(psd_overlap_pcontact),
-    "M1.a": Recipe(metal1_width),
-    "M1.b": Recipe(metal1_space),
+    "M1.a": Recipe(line("Metal1")),
+    "M1.b": Recipe(pair("Metal1", 0.16, 0.8)),
     "M1.c1": Recipe(metal1_endcap),
-    "M1.d": Recipe(metal1_area),
+    "M1.d": Recipe(patch("Metal1")),
     "M1.e": Recipe(metal1_wide_space),
     "V1.a": Recipe(via1_width),
     "V1.b": Recipe(via1_space),
     "V1.c": Recipe(via1_metal1_enclosure, also=("V1.c1",)),
     "V1.c1": Recipe(via1_metal1_endcap),
-    "M2.a": Recipe(metal2_width),
-    "M2.b": Recipe(metal2_space),
+    "M2.a": Recipe(line("Metal2")),
+    "M2.b": Recipe(pair("Metal2", 0.2, 0.8)),
     "M2.c": Recipe(via1_metal2_enclosure),
     "M2.c1": Recipe(via1_metal2_endcap),
-    "M2.d": Recipe(metal2_area),
+    "M2.d": Recipe(patch("Metal2")),
     "LU.a": Recipe(pactiv_to_ntap, latchup=True),
     "LU.b": Recipe(nactiv_to_ptap, latchup=True),
 }
