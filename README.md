@@ -66,18 +66,23 @@ and QB exchanged, into the upper half.
 
 ## Measured
 
-The times below are from `bash .ci/run` on a fresh clone of main, with an empty HOME, on this machine:
+The times below are from `bash .ci/run` on fresh clones of main, with an empty HOME, on this machine:
 once on its 8 cores and once held to 2 cores with `taskset -c 0,1`. Both runs ended SIGNOFF OPEN, with
-every failing item on signoff/pending.
+every unmet item on signoff/pending, and the rules check passed on all 68 rows. The rules check was
+timed once more on its own (`make rules`) in each clone, on the same cores.
 
 | step | 8 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package with its test extras | 20 s | 19 s | 5 min for set-up, tests and rules check |
-| `make lib`: build, LEF, `signoff extract` | 3 s | 4 s | 2 min |
-| `make test`: `make lib` again, pytest (70 tests), `signoff run` | 46 s | 75 s | |
-| of which pytest | 18 s | 20 s | |
-| of which `signoff run`, the remainder (DRC and abutment run side by side) | 25 s | 51 s | 12 min for the drawn checks and the block |
-| whole .ci/run | 68 s | 99 s | 60 min |
+| set-up: .venv and the package with its test extras | 18 s | 17 s | 5 min for set-up, tests and rules check |
+| `make lib`: build, LEF, `signoff extract` | 3 s | 3 s | 2 min |
+| `make test`: `make lib` again, rules check, pytest (111 tests), `signoff run` | 123 s | 124 s | |
+| rules check on its own | 36 s | 37 s | |
+| pytest, within `make test` | 60 s | 50 s | |
+| the three steps together | 144 s | 144 s | 60 min for all of CI |
+
+On 2 cores, set-up, pytest and the rules check take 104 s of their 5-minute share. pytest holds one more
+run of the kit's deck, on a copy of the table. The kit's deck runs the main and the extra rules in turn
+for each of the two drawings, and the two drawings side by side, so more cores barely shorten it.
 
 The 2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure), and
 `make symmetry` in the same clone measures 2.923 fF on Q against 2.934 fF on QB, 0.36% apart.
