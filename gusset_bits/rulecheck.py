@@ -6,6 +6,7 @@ between kit cells. The kit's deck (main and extra rules) runs on both drawings, 
 is mapped back to its row by the place of the structure that it falls in.
 """
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -656,7 +657,8 @@ def parse_box(text, report):
     if kind.strip() not in VALUE_KINDS:
         raise CheckError(f"{report}: cannot read marker value {text[:60]!r}")
     numbers = []
-    for pair in coordinates.replace("(", " ").replace(")", " ").replace("|", ";").replace("/", ";").split(";"):
+    # Points are x,y pairs; ';' parts them, '/' or '|' parts the two edges of an edge pair.
+    for pair in re.sub(r"[()|/]", ";", coordinates).split(";"):
         if not pair.strip():
             continue
         try:
@@ -708,7 +710,7 @@ def slot_of(structures, marker):
 
 
 def judge(structures, at_report, past_report):
-    """Verdict of every row from the two reports: (rows, stray markers)."""
+    """Verdict of every row, and the markers that lie in no structure, from the two reports."""
     outcome = Outcome()
     found = {}
     known = set()
@@ -731,10 +733,12 @@ def judge(structures, at_report, past_report):
             outcome.rows.append(RowResult(row, "FAIL", f"no structure is drawn for {row.rule}"))
             continue
         if at:
-            outcome.rows.append(RowResult(row, "FAIL", f"at value flagged by {', '.join(sorted(at))}"))
+            flagged = ", ".join(sorted(at))
+            outcome.rows.append(RowResult(row, "FAIL", f"at value flagged by {flagged}"))
             continue
         if not structure.past:
-            outcome.rows.append(RowResult(row, "pass", f"clean beside kit cells; {row.rule} bounds it"))
+            bound = f"clean beside kit cells; {row.rule} bounds it"
+            outcome.rows.append(RowResult(row, "pass", bound))
             continue
         expected = {row.rule, *RECIPES[row.rule].also}
         if past == expected:

@@ -1,4 +1,4 @@
-import shutil
+import os
 
 import pytest
 
@@ -197,8 +197,10 @@ def deck_run(tmp_path_factory):
     table = folder / "sg13g2.csv"
     table.write_text(text.replace("\nM1.a,M1.a,width,min,Metal1,0.16,",
                                   "\nM1.a,M1.a,width,min,Metal1,0.155,"))
-    code, out, err = run_cli("rules", "check", "--rules", str(table), "--run-dir", str(folder / "run"))
-    lines = {line.split()[0]: line for line in out.splitlines() if line and line[0] != "r"}
+    code, out, err = run_cli("rules", "check", "--rules", str(table),
+                             "--run-dir", str(folder / "run"))
+    rows = [line for line in out.splitlines() if not line.startswith("rules check:")]
+    lines = {line.split()[0]: line for line in rows}
     return code, out, err, lines
 
 
@@ -224,3 +226,14 @@ def test_deck_fails_row_one_step_too_small(deck_run):
     assert "at value flagged by M1.a" in lines["M1.a"]
     assert code == 1
     assert out.splitlines()[-1].endswith("FAIL")
+
+
+def test_missing_kit_fails_with_one_line(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    code, out, err = run_cli("rules", "check", "--run-dir", str(tmp_path / "run"), env=env)
+    assert code == 2
+    assert err.strip() == "gusset-bits: PDK_ROOT is not set"
+    env["PDK_ROOT"] = str(tmp_path)
+    code, out, err = run_cli("rules", "check", "--run-dir", str(tmp_path / "run"), env=env)
+    assert code == 2
+    assert err.strip().endswith("holds no ihp-sg13g2")
