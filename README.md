@@ -73,14 +73,14 @@ timed once more on its own (`make rules`) in each clone, on the same cores.
 
 | step | 8 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package with its test extras | 18 s | 17 s | 5 min for set-up, tests and rules check |
+| set-up: .venv and the package with its test extras | 14 s | 17 s | 5 min for set-up, tests and rules check |
 | `make lib`: build, LEF, `signoff extract` | 3 s | 3 s | 2 min |
-| `make test`: `make lib` again, rules check, pytest (111 tests), `signoff run` | 123 s | 124 s | |
-| rules check on its own | 36 s | 37 s | |
-| pytest, within `make test` | 60 s | 50 s | |
-| the three steps together | 144 s | 144 s | 60 min for all of CI |
+| `make test`: `make lib` again, rules check, pytest (112 tests), `signoff run` | 114 s | 142 s | |
+| rules check on its own | 37 s | 35 s | |
+| pytest, within `make test` | 55 s | 62 s | |
+| the three steps together | 131 s | 162 s | 60 min for all of CI |
 
-On 2 cores, set-up, pytest and the rules check take 104 s of their 5-minute share. pytest holds one more
+On 2 cores, set-up, pytest and the rules check take 114 s of their 5-minute share. pytest holds one more
 run of the kit's deck, on a copy of the table. The kit's deck runs the main and the extra rules in turn
 for each of the two drawings, and the two drawings side by side, so more cores barely shorten it.
 
