@@ -1,9 +1,11 @@
 """gusset-bits: build cells and their views."""
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
-from . import cells, lef, milestone, rulecheck, spice, symmetry
+from . import cells, characterise, lef, liberty, milestone, rulecheck, spice, symmetry
 from .draw import DrawError, Drawing
 from .rules import RuleError, load
 
@@ -50,6 +52,55 @@ def rules_check(args):
     return 0 if outcome.passed else 1
 
 
+def lef_area(path):
+    """Area in um2 from the SIZE line of a LEF macro."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise characterise.CharacteriseError(f"{path}: cannot read the LEF ({error.strerror})") from None
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if not match:
+        raise characterise.CharacteriseError(f"{path}: no SIZE line")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def characterise_cells(args):
+    names = args.cells or list(characterise.PLANS)
+    unknown = [name for name in names if name not in characterise.PLANS]
+    if unknown:
+        raise characterise.CharacteriseError(f"no characterisation plan for {', '.join(unknown)}")
+    plans = [characterise.PLANS[name] for name in names]
+    every = characterise.corners()
+    chosen = [corner for corner in every if not args.corners or corner.name in args.corners]
+    missing = sorted(set(args.corners or ()) - {corner.name for corner in every})
+    if missing:
+        raise characterise.CharacteriseError(f"no corner {', '.join(missing)} in the specification")
+    extracted = Path(args.extracted)
+    netlists = {plan.name: extracted / f"{plan.name}.spice" for plan in plans}
+    areas = {plan.name: lef_area(Path(args.lef) / f"{plan.name}.lef") for plan in plans}
+    work = characterise.Characterisation(plans, chosen, netlists, areas, args.run_dir,
+                                         args.jobs or os.cpu_count() or 1)
+    results = work.run()
+    out = Path(args.out)
+    for corner in chosen:
+        rules = characterise.conventions(corner)
+        text = liberty.library(f"gusset_{corner.name}", corner, rules,
+                               [results[(plan.name, corner.name)] for plan in plans])
+        path = out / f"gusset_{corner.name}.lib"
+        write_whole(path, text)
+        print(f"{corner.name}: {path}")
+    return 0
+
+
+def views(args):
+    typical = liberty.read(args.liberty)
+    out = Path(args.out)
+    for name in args.cells or list(characterise.PLANS):
+        write_whole(out / f"{name}_specify.vh", liberty.specify(typical, name))
+    print(f"specify includes: {out}")
+    return 0
+
+
 def write_whole(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
@@ -86,6 +137,20 @@ def parser():
     proof.add_argument("--rules", help="rule table (default rules/sg13g2.csv)")
     proof.add_argument("--run-dir", default=str(BUILD / "rules"), help="drawings and deck runs")
     proof.set_defaults(run=rules_check)
+    liberty_run = commands.add_parser("characterise", help="Liberty from ngspice runs on the extracted netlists")
+    liberty_run.add_argument("--cells", nargs="*", help="default: every cell with a plan")
+    liberty_run.add_argument("--corners", nargs="*", help="default: every corner of the specification")
+    liberty_run.add_argument("--extracted", default=str(BUILD / "extracted"))
+    liberty_run.add_argument("--lef", default=str(BUILD / "lef"))
+    liberty_run.add_argument("--out", default=str(BUILD / "lib"))
+    liberty_run.add_argument("--run-dir", default=str(BUILD / "characterise"))
+    liberty_run.add_argument("--jobs", type=int, help="workers, one ngspice run each (default: cores)")
+    liberty_run.set_defaults(run=characterise_cells)
+    written = commands.add_parser("views", help="Verilog specify includes from the typical Liberty")
+    written.add_argument("--liberty", default=str(BUILD / "lib" / "gusset_typ_1p20V_25C.lib"))
+    written.add_argument("--cells", nargs="*", help="default: every cell with a plan")
+    written.add_argument("--out", default=str(BUILD / "verilog"))
+    written.set_defaults(run=views)
     first = commands.add_parser("milestone", help="whether signoff's report reaches the first release")
     first.add_argument("--report", default=str(BUILD / "signoff" / "gusset" / "report.json"))
     first.set_defaults(run=release)
@@ -97,7 +162,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (cells.ParameterError, DrawError, RuleError, spice.SpiceError, lef.LefError,
-            symmetry.SymmetryError, milestone.MilestoneError, rulecheck.CheckError) as error:
+            symmetry.SymmetryError, milestone.MilestoneError, rulecheck.CheckError,
+            characterise.CharacteriseError) as error:
         print(f"gusset-bits: {error}", file=sys.stderr)
         return 2
 

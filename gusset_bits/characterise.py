@@ -1,0 +1,766 @@
+"""Liberty characterisation by own ngspice runs on the netlists that signoff extract writes.
+
+Each job is one ngspice run in its own folder, with one thread, and a pool of workers runs the
+jobs of all corners. A clocked arc takes one run a slew (the loads in a loop), a setup or hold
+time one run a grid point (a bisection inside the run), a capacitance or leakage state one run.
+Tables start on the kit's index grids and gain a midpoint wherever a simulation there lies more
+than 5% from the linear interpolation between its neighbours.
+"""
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .draw import KIT, kit_file
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "gusset.limits.toml"
+MODELS = ("libs.tech", "ngspice", "models")
+KIT_LIBERTY = ("libs.ref", "sg13g2_stdcell", "lib")
+# A run that takes longer than this has hung.
+RUN_TIMEOUT = 600
+# Relative and absolute error allowed between a table's interpolation and a simulation.
+BETWEEN_POINTS = 0.05
+BETWEEN_POINTS_NS = 0.002
+REFINE_ROUNDS = 2
+BISECTION_STEPS = 9
+# Setup and hold: the delay may grow by this share before the constraint counts as violated.
+PUSHOUT = 0.10
+FIGURE = re.compile(r"^result (\S+) = (\S+)$")
+
+
+class CharacteriseError(Exception):
+    """A characterisation that cannot finish; the message is one line."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """The specification's corners, in its order."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
+    try:
+        return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+                for c in data["corner"]]
+    except (KeyError, TypeError, ValueError):
+        raise CharacteriseError(f"{path}: a corner without name, process, vdd or temp") from None
+
+
+@dataclass(frozen=True)
+class Conventions:
+    """Units, thresholds and index grids of the kit's own Liberty file for a corner."""
+    header: dict
+    slews: tuple          # ns, delay and power tables
+    loads: tuple          # pF
+    constraint_slews: tuple
+    lower: float          # slew thresholds, shares of the swing
+    upper: float
+    middle: float         # delay threshold
+
+
+def conventions(corner):
+    path = kit_file(*KIT_LIBERTY, f"sg13g2_stdcell_{corner.name}.lib")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read the kit's Liberty ({error.strerror})") from None
+    start = text.find("library (")
+    end = text.find("\n  cell (")
+    if start < 0 or end < 0:
+        raise CharacteriseError(f"{path}: no library header")
+    library = parse_liberty(text[start:end] + "\n}\n")
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    try:
+        delay = templates["TIMING_DELAY_7x7ds1"]
+        constraint = templates["CONSTRAINT_4x4"]
+        header = {key: library[key] for key in HEADER_KEYS}
+    except KeyError as error:
+        raise CharacteriseError(f"{path}: no {error.args[0]} in the kit's header") from None
+    constraint_index = numbers(constraint["index_1"])
+    thresholds = [float(library[key]) for key in (
+        "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+        "input_threshold_pct_rise", "input_threshold_pct_fall",
+        "output_threshold_pct_rise", "output_threshold_pct_fall")]
+    if len(set(thresholds[0:2])) + len(set(thresholds[2:4])) + len(set(thresholds[4:])) != 3:
+        raise CharacteriseError(f"{path}: rise and fall thresholds differ")
+    return Conventions(
+        header=header,
+        slews=numbers(delay["index_1"]),
+        loads=numbers(delay["index_2"]),
+        # The plan's budget allows a 3 x 3 grid: the kit's first, second and last points.
+        constraint_slews=(constraint_index[0], constraint_index[1], constraint_index[-1]),
+        lower=thresholds[0] / 100, upper=thresholds[2] / 100, middle=thresholds[4] / 100)
+
+
+HEADER_KEYS = (
+    "delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit", "time_unit", "voltage_unit", "input_threshold_pct_fall",
+    "input_threshold_pct_rise", "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
+
+
+def numbers(index):
+    values = index[0] if isinstance(index, list) else index
+    return tuple(float(word) for word in str(values).strip('"').split(","))
+
+
+# ---------------------------------------------------------------------------------------------
+# Cells
+
+
+@dataclass(frozen=True)
+class ClockedArc:
+    """CLK rising to an output, with the data pins held at a legal state."""
+    state: dict           # data pin -> 0 or 1
+    output_value: int     # the output's value after the edge
+
+    @property
+    def when(self):
+        return "&".join(pin if value else "!" + pin for pin, value in self.state.items())
+
+
+@dataclass(frozen=True)
+class CellPlan:
+    """What is measured for one cell; pins not named here are supplies."""
+    name: str
+    inputs: tuple = ()
+    output: str = ""
+    clock: str = ""
+    arcs: tuple = ()                 # ClockedArc
+    rest: dict = field(default_factory=dict)        # pin -> level while another is measured
+    three_state: dict = field(default_factory=dict)  # pin -> levels that turn its driver off
+    memory: dict = field(default_factory=dict)       # inner net -> level while the cell holds 1
+    evaluated: dict = field(default_factory=dict)    # the same, in addition while CLK is high
+    next_state: str = ""
+
+    @property
+    def measured_pins(self):
+        return self.inputs + tuple(self.three_state)
+
+    def stored(self, value, clock_high=False):
+        """Initial conditions of the inner nets that hold value."""
+        nets = dict(self.memory, **(self.evaluated if clock_high else {}))
+        return {net: level if value else 1 - level for net, level in nets.items()}
+
+
+PUFSA = CellPlan(
+    name="gsb_pufsa_1", inputs=("BL", "BLB", "CLK"), output="Q", clock="CLK",
+    arcs=(ClockedArc({"BL": 1, "BLB": 0}, 1), ClockedArc({"BL": 0, "BLB": 1}, 0)),
+    rest={"BL": 1, "BLB": 0, "CLK": 0, "Q": 1}, memory={"qi": 1, "qn": 0},
+    evaluated={"op": 1, "on": 0},
+    next_state="BL&!BLB")
+PUFCELL = CellPlan(
+    name="gsb_pufcell_1", inputs=("RWL_N",), rest={"RWL_N": 1, "LBL": 0, "Q": 1},
+    three_state={"LBL": {"RWL_N": 1}}, memory={"q": 1, "qb": 0})
+REFGEN = CellPlan(name="gsb_refgen_1", output="VREF")
+TAP = CellPlan(name="gsb_tap2h")
+PLANS = {plan.name: plan for plan in (PUFCELL, PUFSA, REFGEN, TAP)}
+
+
+def ports(netlist, cell):
+    """The extracted subcircuit's ports, in order."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{netlist}: cannot read the extracted netlist ({error.strerror})") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError(f"{netlist}: no subcircuit {cell}")
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+
+
+@dataclass(frozen=True)
+class Job:
+    """One ngspice run: its deck and the figures that it must print."""
+    key: tuple
+    deck: str
+    figures: tuple
+
+
+class Bench:
+    """Writes the decks of one cell at one corner. Inner nets start from initial conditions,
+    so no run spends time on a first clock cycle."""
+
+    def __init__(self, plan, corner, netlist, rules):
+        self.plan = plan
+        self.corner = corner
+        self.netlist = Path(netlist).resolve()
+        self.rules = rules
+        self.ports = ports(netlist, plan.name)
+        self.vdd = corner.vdd
+
+    def level(self, value):
+        return self.vdd if value else 0.0
+
+    def ramp(self, slew):
+        """Full-swing time of a straight ramp whose slew between the thresholds is slew ns."""
+        return slew / (self.rules.upper - self.rules.lower)
+
+    def head(self, title):
+        models = kit_file(*MODELS)
+        return [f"* {title}",
+                f'.lib "{models}/cornerMOSlv.lib" mos_{self.corner.process}',
+                f".temp {self.corner.temp}",
+                f'.include "{self.netlist}"',
+                f"VVDD vdd 0 {self.vdd}",
+                "VVSS vss 0 0",
+                f"XDUT {' '.join(self.node(port) for port in self.ports)} {self.plan.name}"]
+
+    @staticmethod
+    def node(port):
+        return port.lower()
+
+    def hold(self, pin, value):
+        return f"V{pin} {self.node(pin)} 0 {self.level(value)}"
+
+    def initial(self, stored, card=".ic", clock_high=False):
+        levels = self.plan.stored(stored, clock_high)
+        if not levels:
+            return []
+        return [card + " " + " ".join(f"v(xdut.{net})={self.level(value)}"
+                                      for net, value in levels.items())]
+
+    def signal_ports(self):
+        return [port for port in self.ports if port not in ("VDD", "VSS")]
+
+    @staticmethod
+    def control(body):
+        return [".control", "set num_threads=1", *body, "quit", ".endc", ".end"]
+
+    def edge(self, pin, start, ramp, rising):
+        low, high = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+        return f"V{pin} {self.node(pin)} 0 pwl(0 {low} {start:.6g}n {low} {start + ramp:.6g}n {high})"
+
+    # Clocked arcs: one run a slew, the loads in a loop
+    def clocked(self, arc, slew, loads):
+        plan = self.plan
+        clock, out = plan.clock, plan.output
+        ramp = self.ramp(slew)
+        start = 0.1
+        stops = [start + ramp + settle_time(self.corner, load) for load in loads]
+        lines = self.head(f"{plan.name} {clock} to {out}, slew {slew} ns")
+        lines += [self.hold(pin, value) for pin, value in arc.state.items()]
+        lines.append(self.edge(clock, start, ramp, rising=True))
+        lines.append(f"CLOAD {self.node(out)} 0 {loads[0]}p")
+        lines += self.initial(1 - arc.output_value)
+        sense = "rise" if arc.output_value else "fall"
+        first, last = ((self.rules.lower, self.rules.upper) if arc.output_value
+                       else (self.rules.upper, self.rules.lower))
+        half = self.rules.middle * self.vdd
+        body = []
+        for index, (load, stop) in enumerate(zip(loads, stops)):
+            body += [f"alter cload c={load}p",
+                     f"tran {time_step(load)}p {stop:.6g}n",
+                     "let delay = -1", "let slew = -1",
+                     f"meas tran delay trig v({self.node(clock)}) val={half} rise=1 "
+                     f"targ v({self.node(out)}) val={half} {sense}=1",
+                     f"meas tran slew trig v({self.node(out)}) val={first * self.vdd} {sense}=1 "
+                     f"targ v({self.node(out)}) val={last * self.vdd} {sense}=1",
+                     f"meas tran charge integ i(vvdd) from={start}n to={stop - TAIL:.6g}n",
+                     f"meas tran rest avg i(vvdd) from={stop - 0.1:.6g}n to={stop - TAIL:.6g}n",
+                     f"meas tran final find v({self.node(out)}) at={stop - TAIL:.6g}n",
+                     *[f'echo "result {name}{index} = $&{name}"' for name in ARC_FIGURES],
+                     "destroy all"]
+        lines += self.control(body)
+        figures = tuple(f"{name}{index}" for index in range(len(loads)) for name in ARC_FIGURES)
+        return "\n".join(lines) + "\n", figures, [(start, stop - TAIL) for stop in stops]
+
+    # Setup and hold: one run a grid point, a bisection inside it
+    def constraint(self, kind, arc, data_slew, clock_slew):
+        """Bisection for the least setup (or hold) time at which the clocked arc still gives
+        its value with at most PUSHOUT more delay; the data pins move together. The offset is
+        from the data's midpoint to the clock's, positive when the data arrive before the
+        clock (setup) or leave after it (hold)."""
+        plan = self.plan
+        clock, out = plan.clock, plan.output
+        middle = self.rules.middle
+        data_ramp, clock_ramp = self.ramp(data_slew), self.ramp(clock_slew)
+        low, high = constraint_bounds(data_ramp, clock_ramp)
+        clock_mid = 0.1 + data_ramp + max(high, -low)
+        start = clock_mid - clock_ramp * middle
+        stop = clock_mid + high + data_ramp + settle_time(self.corner, 0.0)
+        lines = self.head(f"{plan.name} {kind} of {'/'.join(arc.state)}, "
+                          f"data slew {data_slew} ns, clock slew {clock_slew} ns")
+        lines.append(".param offset=0")
+        before, after = (clock_mid - data_ramp * middle) * 1e-9, (clock_mid + data_ramp * (1 - middle)) * 1e-9
+        for pin, value in arc.state.items():
+            wanted, other = self.level(value), self.level(1 - value)
+            if kind == "setup":
+                first, second, shift = other, wanted, "- offset"
+            else:
+                first, second, shift = wanted, other, "+ offset"
+            lines.append(f"V{pin} {self.node(pin)} 0 pwl(0 {first} {{{before:.6g} {shift}}} {first} "
+                         f"{{{after:.6g} {shift}}} {second})")
+        lines.append(self.edge(clock, start, clock_ramp, rising=True))
+        lines.append(f"CLOAD {self.node(out)} 0 {self.rules.loads[0]}p")
+        lines += self.initial(1 - arc.output_value)
+        sense = "rise" if arc.output_value else "fall"
+        half = middle * self.vdd
+        wanted_out = self.level(arc.output_value)
+
+        # Loop state lives in shell variables, since every run starts a new plot of vectors.
+        def attempt(offset, limit):
+            return [f"alterparam offset = {offset}",
+                    "reset",
+                    f"tran {max(5.0, stop * 1000 / 400):.3g}p {stop:.6g}n",
+                    "let delay = 1",
+                    f"meas tran delay trig v({self.node(clock)}) val={half} rise=1 "
+                    f"targ v({self.node(out)}) val={half} {sense}=1",
+                    f"meas tran final find v({self.node(out)}) at={stop - TAIL:.6g}n",
+                    f"let good = (abs(final - {wanted_out}) lt {0.1 * self.vdd}) and (delay lt {limit})"]
+
+        body = [*attempt(f"{high}e-9", "1"),
+                f"let limit = delay * {1 + PUSHOUT}",
+                'set limit = "$&limit"',
+                'echo "result nominal = $&delay"',
+                'echo "result nominal_good = $&good"',
+                *attempt(f"{low}e-9", "$limit"),
+                'echo "result low_good = $&good"',
+                f"set low = {low}e-9", f"set high = {high}e-9",
+                f"repeat {BISECTION_STEPS}",
+                "let middle = ($low + $high) / 2",
+                'set middle = "$&middle"',
+                *attempt("$middle", "$limit"),
+                "if good", "set high = $middle", "else", "set low = $middle", "end",
+                "destroy all",
+                "end",
+                'echo "result offset = $high"']
+        lines += self.control(body)
+        return "\n".join(lines) + "\n", ("nominal", "nominal_good", "low_good", "offset")
+
+    # Pin capacitance and passive energy: the pin rises and falls once
+    def capacitance(self, pin, slew):
+        plan = self.plan
+        ramp = self.ramp(slew)
+        settle = settle_time(self.corner, 0.0)
+        rise_at = 0.1
+        fall_at = rise_at + ramp + settle
+        stop = fall_at + ramp + settle
+        lines = self.head(f"{plan.name} {pin} capacitance")
+        for other in self.signal_ports():
+            if other not in (pin, plan.output):
+                lines.append(self.hold(other, plan.rest.get(other, 0)))
+        lines.append(f"V{pin} {self.node(pin)} 0 pwl(0 0 {rise_at}n 0 {rise_at + ramp:.6g}n {self.vdd} "
+                     f"{fall_at:.6g}n {self.vdd} {fall_at + ramp:.6g}n 0)")
+        lines += self.initial(plan.rest.get("Q", 1))
+        source = f"v{pin.lower()}"
+        body = [f"tran 2p {stop:.6g}n",
+                f"meas tran rise integ i({source}) from={rise_at}n to={rise_at + ramp:.6g}n",
+                f"meas tran fall integ i({source}) from={fall_at:.6g}n to={fall_at + ramp:.6g}n",
+                f"meas tran supply_rise integ i(vvdd) from={rise_at}n to={fall_at:.6g}n",
+                f"meas tran supply_fall integ i(vvdd) from={fall_at:.6g}n to={stop - TAIL:.6g}n",
+                f"meas tran rest_high avg i(vvdd) from={fall_at - 0.1:.6g}n to={fall_at:.6g}n",
+                f"meas tran rest_low avg i(vvdd) from={stop - 0.1:.6g}n to={stop - TAIL:.6g}n",
+                *[f'echo "result {name} = $&{name}"' for name in CAPACITANCE_FIGURES]]
+        lines += self.control(body)
+        return "\n".join(lines) + "\n", CAPACITANCE_FIGURES, (rise_at, fall_at, stop - TAIL)
+
+    # Leakage: the supply's current once a state has settled from its initial conditions
+    def leakage(self, state):
+        plan = self.plan
+        lines = self.head(f"{plan.name} leakage, {when(state)}")
+        for pin in self.signal_ports():
+            if pin != plan.output:
+                lines.append(self.hold(pin, state.get(pin, plan.rest.get(pin, 0))))
+        if plan.memory:
+            stored = state.get(plan.output, plan.rest.get("Q", 1))
+            lines += self.initial(stored, clock_high=bool(plan.clock and state[plan.clock]))
+        stop = LEAKAGE_SETTLE
+        body = [f"tran 10p {stop}n",
+                f"meas tran current avg i(vvdd) from={stop - 0.2:.6g}n to={stop - TAIL:.6g}n",
+                'echo "result current = $&current"']
+        figures = ("current",)
+        if plan.clock:
+            body += [f"meas tran final find v({self.node(plan.output)}) at={stop - TAIL:.6g}n",
+                     'echo "result final = $&final"']
+            figures += ("final",)
+        lines += self.control(body)
+        return "\n".join(lines) + "\n", figures
+
+
+# ns from the initial conditions to the leakage measurement
+LEAKAGE_SETTLE = 2.0
+# Measures end this far (ns) before a run's last time point, which find cannot reach.
+TAIL = 0.01
+# A search's attempt past the limit leaves the output unswitched, so its delay is not found.
+SEARCH_FAILURES = ("Error: measure  delay  trig(TARG) : out of interval",)
+ARC_FIGURES = ("delay", "slew", "charge", "rest", "final")
+CAPACITANCE_FIGURES = ("rise", "fall", "supply_rise", "supply_fall", "rest_high", "rest_low")
+
+
+def constraint_bounds(data_edge, clock_edge):
+    """Search bounds in ns: from data that move well after the clock's edge to data that
+    move well before it."""
+    span = (data_edge + clock_edge) / 2 + 0.3
+    return -span, span
+
+
+def settle_time(corner, load):
+    """ns after an edge for the output to settle into a load of load pF, with room for the
+    slow corner."""
+    scale = 1.6 if corner.process == "ss" else 1.0
+    return scale * (0.6 + 8.0 * load)
+
+
+def time_step(load):
+    """Largest time step in ps: fine for small loads, where the output edge is fast."""
+    return 2 if load < 0.01 else 5
+
+
+# ---------------------------------------------------------------------------------------------
+# Runs
+
+
+def run(deck, figures, folder, tolerated=(), timeout=RUN_TIMEOUT):
+    """One ngspice run in its own folder; returns its figures, all of which must be printed.
+    An error line is fatal unless it starts with one of tolerated (a search's failed measure)."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    spiceinit = kit_file("libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout, env=environment)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{folder}: ngspice did not finish in {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{folder}: ngspice ended with exit {result.returncode}")
+    values = parse_figures(log, folder, tolerated)
+    missing = [name for name in figures if name not in values]
+    if missing:
+        raise CharacteriseError(f"{folder}: ngspice printed no {', '.join(missing)}")
+    return values
+
+
+def parse_figures(log, folder="ngspice", tolerated=()):
+    values = {}
+    for line in log.splitlines():
+        if line.startswith("result "):
+            match = FIGURE.match(line.strip())
+            if not match:
+                raise CharacteriseError(f"{folder}: unreadable line {line.strip()!r}")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"{folder}: unreadable value in {line.strip()!r}") from None
+        elif line.startswith(tolerated) if tolerated else False:
+            continue
+        elif line.startswith("Error") or "simulation aborted" in line.lower():
+            raise CharacteriseError(f"{folder}: ngspice reported {line.strip()!r}")
+    return values
+
+
+def pool(tasks, workers):
+    """Runs tasks (key, deck, figures, folder[, tolerated]) on a pool of workers; returns
+    {key: figures}."""
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as executor:
+        futures = {executor.submit(run, *task[1:]): task[0] for task in tasks}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+    return results
+
+
+# ---------------------------------------------------------------------------------------------
+# Tables and results
+
+
+@dataclass
+class ArcTable:
+    """Delay, transition and internal energy of one clocked arc on a slew by load grid."""
+    arc: ClockedArc
+    slews: list
+    loads: list
+    points: dict = field(default_factory=dict)   # (slew, load) -> (delay, transition, energy)
+    checked: dict = field(default_factory=dict)  # axis -> midpoints already simulated
+
+    def rows(self, column):
+        return [[self.points[(slew, load)][column] for load in self.loads] for slew in self.slews]
+
+
+@dataclass
+class CellResult:
+    plan: CellPlan
+    corner: Corner
+    area: float
+    capacitance: dict = field(default_factory=dict)   # pin -> (rise pF, fall pF)
+    passive: dict = field(default_factory=dict)       # pin -> (rise pJ, fall pJ)
+    arcs: list = field(default_factory=list)          # ArcTable
+    constraints: dict = field(default_factory=dict)   # (kind, arc index) -> 3 x 3 rows, ns
+    constraint_slews: tuple = ()
+    leakage: list = field(default_factory=list)       # (when, pW)
+    slew_at: float = 0.0                              # slew of the capacitance runs
+
+
+def leakage_states(plan):
+    """Every legal state of the inputs and the stored output, with its 'when' string."""
+    if not plan.clock:
+        if plan.inputs:
+            return [({pin: plan.rest[pin] for pin in plan.inputs},)]
+        return [({},)]
+    states = []
+    for clock in (0, 1):
+        for arc in plan.arcs:
+            for stored in (0, 1):
+                state = {plan.clock: clock, **arc.state, plan.output: stored}
+                states.append((state,))
+    return states
+
+
+def when(state):
+    return "&".join(pin if value else "!" + pin for pin, value in state.items())
+
+
+def interpolate(x0, x1, y0, y1, x):
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def far_from(simulated, interpolated):
+    return abs(simulated - interpolated) > max(BETWEEN_POINTS * abs(simulated), BETWEEN_POINTS_NS)
+
+
+def midpoints(values, checked):
+    return [round((a + b) / 2, 6) for a, b in zip(values, values[1:])
+            if round((a + b) / 2, 6) not in checked]
+
+
+class Characterisation:
+    """The runs of a set of cells at a set of corners."""
+
+    def __init__(self, plans, corner_list, netlists, areas, folder, workers):
+        self.plans = plans
+        self.corners = corner_list
+        self.netlists = netlists
+        self.areas = areas
+        self.folder = Path(folder)
+        self.workers = workers
+        self.benches = {}
+        self.results = {}
+        for corner in corner_list:
+            rules = conventions(corner)
+            for plan in plans:
+                bench = Bench(plan, corner, netlists[plan.name], rules)
+                self.benches[(plan.name, corner.name)] = bench
+                self.results[(plan.name, corner.name)] = CellResult(
+                    plan, corner, areas[plan.name], constraint_slews=rules.constraint_slews,
+                    slew_at=rules.slews[1])
+
+    def place(self, *parts):
+        return self.folder.joinpath(*[str(part) for part in parts])
+
+    def run(self):
+        tasks = []
+        for (cell, corner), bench in self.benches.items():
+            tasks += self.static_tasks(bench)
+            tasks += self.arc_tasks(bench, bench.rules.slews, bench.rules.loads)
+        values = pool(tasks, self.workers)
+        self.take_static(values)
+        self.take_arcs(values)
+        for round_number in range(REFINE_ROUNDS):
+            if not self.refine(round_number):
+                break
+        return self.results
+
+    # Capacitance, passive energy, leakage and constraints
+    def static_tasks(self, bench):
+        plan, corner = bench.plan, bench.corner
+        tasks = []
+        for pin in plan.measured_pins:
+            deck, figures, _ = bench.capacitance(pin, bench.rules.slews[1])
+            tasks.append(((plan.name, corner.name, "capacitance", pin), deck, figures,
+                          self.place(corner.name, plan.name, f"capacitance_{pin}")))
+        for index, (state,) in enumerate(leakage_states(plan)):
+            deck, figures = bench.leakage(state)
+            tasks.append(((plan.name, corner.name, "leakage", index), deck, figures,
+                          self.place(corner.name, plan.name, f"leakage_{index}")))
+        for kind in ("setup", "hold"):
+            for arc_index, arc in enumerate(plan.arcs):
+                for data_index, data_slew in enumerate(bench.rules.constraint_slews):
+                    for clock_index, clock_slew in enumerate(bench.rules.constraint_slews):
+                        deck, figures = bench.constraint(kind, arc, data_slew, clock_slew)
+                        key = (plan.name, corner.name, kind, arc_index, data_index, clock_index)
+                        tasks.append((key, deck, figures, self.place(
+                            corner.name, plan.name,
+                            f"{kind}_{arc_index}_{data_index}_{clock_index}"), SEARCH_FAILURES))
+        return tasks
+
+    def take_static(self, values):
+        for (cell, corner_name), bench in self.benches.items():
+            plan, vdd = bench.plan, bench.vdd
+            result = self.results[(cell, corner_name)]
+            for pin in plan.measured_pins:
+                figures = values[(cell, corner_name, "capacitance", pin)]
+                rise_at, fall_at, stop = bench.capacitance(pin, result.slew_at)[2]
+                rise = abs(figures["rise"]) / vdd * 1e12
+                fall = abs(figures["fall"]) / vdd * 1e12
+                result.capacitance[pin] = (rise, fall)
+                supply_rise = -(figures["supply_rise"] - figures["rest_high"] * (fall_at - rise_at) * 1e-9)
+                supply_fall = -(figures["supply_fall"] - figures["rest_low"] * (stop - fall_at) * 1e-9)
+                result.passive[pin] = (supply_rise * vdd * 1e12, supply_fall * vdd * 1e12)
+            for index, (state,) in enumerate(leakage_states(plan)):
+                figures = values[(cell, corner_name, "leakage", index)]
+                if plan.clock and abs(figures["final"] - bench.level(state[plan.output])) > 0.1 * vdd:
+                    raise CharacteriseError(f"{cell} at {corner_name}: the output does not hold "
+                                            f"{state[plan.output]} in the state {when(state)}")
+                result.leakage.append((when(state), -figures["current"] * vdd * 1e12))
+            for kind in ("setup", "hold"):
+                for arc_index, arc in enumerate(plan.arcs):
+                    rows = []
+                    for data_index in range(len(result.constraint_slews)):
+                        row = []
+                        for clock_index in range(len(result.constraint_slews)):
+                            key = (cell, corner_name, kind, arc_index, data_index, clock_index)
+                            figures = values[key]
+                            if figures["nominal_good"] != 1 or figures["low_good"] != 0:
+                                raise CharacteriseError(
+                                    f"{cell} at {corner_name}: the {kind} search for "
+                                    f"{arc.when} does not bracket its limit")
+                            row.append(figures["offset"] * 1e9)
+                        rows.append(row)
+                    result.constraints[(kind, arc_index)] = rows
+
+    # Clocked arcs
+    def arc_tasks(self, bench, slews, loads, tag="grid"):
+        plan, corner = bench.plan, bench.corner
+        tasks = []
+        for arc_index, arc in enumerate(plan.arcs):
+            for slew in slews:
+                deck, figures, _ = bench.clocked(arc, slew, list(loads))
+                key = (plan.name, corner.name, "arc", arc_index, slew, tuple(loads))
+                tasks.append((key, deck, figures, self.place(
+                    corner.name, plan.name, f"arc_{arc_index}_{tag}_{slew}")))
+        return tasks
+
+    def arc_points(self, bench, arc, values, slew, loads):
+        """{load: (delay ns, transition ns, energy pJ)} of one run."""
+        windows = bench.clocked(arc, slew, list(loads))[2]
+        points = {}
+        vdd = bench.vdd
+        for index, load in enumerate(loads):
+            start, stop = windows[index]
+            final = values[f"final{index}"]
+            if abs(final - bench.level(arc.output_value)) > 0.1 * vdd:
+                raise CharacteriseError(f"{bench.plan.name} at {bench.corner.name}: {arc.when} "
+                                        f"does not give {arc.output_value} at {slew} ns, {load} pF")
+            charge = -(values[f"charge{index}"] - values[f"rest{index}"] * (stop - start) * 1e-9)
+            energy = charge * vdd * 1e12
+            if arc.output_value:
+                energy -= load * vdd * vdd
+            points[load] = (values[f"delay{index}"] * 1e9, values[f"slew{index}"] * 1e9, energy)
+        return points
+
+    def take_arcs(self, values):
+        for (cell, corner_name), bench in self.benches.items():
+            result = self.results[(cell, corner_name)]
+            loads = tuple(bench.rules.loads)
+            for arc_index, arc in enumerate(bench.plan.arcs):
+                table = ArcTable(arc, list(bench.rules.slews), list(loads))
+                for slew in table.slews:
+                    key = (cell, corner_name, "arc", arc_index, slew, loads)
+                    for load, point in self.arc_points(bench, arc, values[key], slew, loads).items():
+                        table.points[(slew, load)] = point
+                result.arcs.append(table)
+
+    def refine(self, round_number):
+        """Adds the slew midpoints, then the load midpoints, at which a simulation lies further
+        from the table's interpolation than allowed; returns whether any point was added.
+        Midpoints are simulated along the table's outer rows and columns, and a midpoint that
+        is added gets its whole row or column."""
+        added = self.refine_axis(round_number, "slew")
+        return self.refine_axis(round_number, "load") or added
+
+    def refine_axis(self, round_number, axis):
+        tasks, pending = [], []
+        for (cell, corner_name), bench in self.benches.items():
+            for arc_index, table in enumerate(self.results[(cell, corner_name)].arcs):
+                checked = table.checked.setdefault(axis, set())
+                values_along = table.slews if axis == "slew" else table.loads
+                middle = midpoints(values_along, checked)
+                checked.update(middle)
+                if not middle:
+                    continue
+                if axis == "slew":
+                    outer = [table.loads[0], table.loads[-1]]
+                    runs = [(slew, outer) for slew in middle]
+                else:
+                    runs = [(slew, middle) for slew in (table.slews[0], table.slews[-1])]
+                for slew, loads in runs:
+                    key = (cell, corner_name, "arc", arc_index, slew, tuple(loads))
+                    deck, figures, _ = bench.clocked(table.arc, slew, loads)
+                    tasks.append((key, deck, figures, self.place(
+                        corner_name, cell, f"arc_{arc_index}_{axis}{round_number}_{slew}_{len(loads)}")))
+                    pending.append((bench, table, slew, loads, key))
+        values = pool(tasks, self.workers)
+        found = {}
+        for bench, table, slew, loads, key in pending:
+            for load, point in self.arc_points(bench, table.arc, values[key], slew, loads).items():
+                found.setdefault(id(table), (bench, table, {}))[2][(slew, load)] = point
+        wanted = []
+        for bench, table, points in found.values():
+            for (slew, load), point in points.items():
+                if axis == "slew":
+                    below = max(value for value in table.slews if value < slew)
+                    above = min(value for value in table.slews if value > slew)
+                    neighbours = (below, above, table.points[(below, load)], table.points[(above, load)], slew)
+                    extra = slew
+                else:
+                    below = max(value for value in table.loads if value < load)
+                    above = min(value for value in table.loads if value > load)
+                    neighbours = (below, above, table.points[(slew, below)], table.points[(slew, above)], load)
+                    extra = load
+                low, high, low_point, high_point, at = neighbours
+                if any(far_from(point[column], interpolate(low, high, low_point[column],
+                                                           high_point[column], at))
+                       for column in (0, 1)):
+                    wanted.append((bench, table, extra))
+        wanted = {(id(table), extra): (bench, table, extra) for bench, table, extra in wanted}
+        tasks, pending = [], []
+        for bench, table, extra in wanted.values():
+            arc_index = self.results[(bench.plan.name, bench.corner.name)].arcs.index(table)
+            runs = ([(extra, list(table.loads))] if axis == "slew"
+                    else [(slew, [extra]) for slew in table.slews])
+            for slew, loads in runs:
+                key = (bench.plan.name, bench.corner.name, "arc", arc_index, slew, tuple(loads), "add")
+                deck, figures, _ = bench.clocked(table.arc, slew, loads)
+                tasks.append((key, deck, figures, self.place(
+                    bench.corner.name, bench.plan.name, f"arc_{arc_index}_add{axis}{round_number}_{slew}_{extra}")))
+                pending.append((bench, table, slew, loads, key))
+        values = pool(tasks, self.workers)
+        for bench, table, slew, loads, key in pending:
+            table.points.update({(slew, load): point for load, point in
+                                 self.arc_points(bench, table.arc, values[key], slew, loads).items()})
+        for bench, table, extra in wanted.values():
+            if axis == "slew":
+                table.slews = sorted(table.slews + [extra])
+            else:
+                table.loads = sorted(table.loads + [extra])
+        return bool(wanted)
