@@ -102,7 +102,10 @@ Findings of the design review
      - medium
      - Ratios below 1.0 are refused. The fault patch edits the tamper sensor's drawn load width and its
        CDL size, and a test checks that the patched copy builds.
-     - Step 6, gsb_tamper_1 and its load-ratio fault (not built yet).
+     - The guard in gusset_bits/cells.py, run by gusset-bits build --cell refgen --load-ratio R.
+       Tests in tests/test_refgen.py: test_refused_ratio_gives_one_line_and_writes_nothing (0.995
+       refused) and test_variant_carries_its_load (1.0 builds gsb_refgen_1_r100 with ML at 0.3 um).
+       The fault patch and its test come with step 6, gsb_tamper_1 (not built yet).
    * - DR-9
      - One configuration with all cells never reaches PASS at the first release
      - Six core cells are unbuilt at the first release, so their items and the routed check stay open

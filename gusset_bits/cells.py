@@ -4,10 +4,14 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import spice
 from .draw import TOLERANCE, DrawError, kit_file
 from .rules import GRID, on_grid
 
 ROOT = Path(__file__).resolve().parent.parent
+# A load narrower than the bit line's puts the reference above a stored 1. A ratio of 1.0 itself
+# is accepted, since the load-ratio fault builds it (DR-8).
+MIN_LOAD_RATIO = 1.0
 
 
 class ParameterError(Exception):
@@ -20,6 +24,7 @@ class CellKind:
     name: str                      # the library cell
     defaults: dict = field(default_factory=dict)
     styles: tuple = ()
+    load: str = ""                 # the CDL's load device, whose width follows --load-ratio
 
     @property
     def folder(self):
@@ -41,6 +46,7 @@ KINDS = {
     "pufcell": CellKind("pufcell", "gsb_pufcell_1",
                         defaults={"l": 0.13, "w": 0.3, "fingers": 2, "style": "mirrored"},
                         styles=("mirrored",)),
+    "refgen": CellKind("refgen", "gsb_refgen_1", defaults={"load_ratio": 1.5}, load="ML"),
     "tap2h": CellKind("tap2h", "gsb_tap2h"),
 }
 
@@ -65,14 +71,19 @@ def resolve(cell, given, rules):
     """Check the given parameters against the cell, the rule table and the kit's models;
     return (name, parameters)."""
     given = {key: value for key, value in given.items() if value is not None}
+    if "load_ratio" in given and not cell.load:
+        raise ParameterError(f"{cell.name} has no load, so --load-ratio does not apply")
     if not cell.defaults:
         if given:
             raise ParameterError(f"{cell.name} takes no parameters ({', '.join(sorted(given))} given)")
         return cell.name, {}
     unknown = sorted(set(given) - set(cell.defaults))
     if unknown:
-        raise ParameterError(f"{cell.name} takes no parameter {', '.join(unknown)}")
+        raise ParameterError(f"{cell.name} takes no parameter "
+                             f"{', '.join('--' + key.replace('_', '-') for key in unknown)}")
     params = dict(cell.defaults, **given)
+    if cell.load:
+        return resolve_load(cell, params)
     min_length = max(rules.get("Gat.a1"), rules.get("Gat.a2"))
     min_width = rules.get("Act.a")
     max_length = kit_length_limit()
@@ -100,3 +111,25 @@ def resolve(cell, given, rules):
         name += f"_w{round(width * 1000)}"
     name += f"_f{fingers}_{style[0]}"
     return name, params
+
+
+def resolve_load(cell, params):
+    """The load width for the given load ratio; return (name, parameters).
+
+    The bit line's load is the CDL's load width over the default ratio, so that the width has
+    one source."""
+    ratio = params["load_ratio"]
+    if ratio < MIN_LOAD_RATIO:
+        raise ParameterError(f"--load-ratio {ratio} is below {MIN_LOAD_RATIO}")
+    sizes = spice.devices(spice.read(cell.cdl), cell.name)
+    if cell.load not in sizes:
+        raise ParameterError(f"{cell.name}: its CDL has no load device {cell.load}")
+    bit_line_load = sizes[cell.load]["w"] / cell.defaults["load_ratio"]
+    width = bit_line_load * ratio
+    if not on_grid(width):
+        raise ParameterError(f"--load-ratio {ratio} gives a load width of {width:.4f} um, "
+                             f"off the {GRID} um grid")
+    params = dict(params, load_width=round(width / GRID) * GRID)
+    if ratio == cell.defaults["load_ratio"]:
+        return cell.name, params
+    return f"{cell.name}_r{round(ratio * 100)}", params

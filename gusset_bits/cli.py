@@ -1,5 +1,6 @@
 """gusset-bits: build cells and their views."""
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ def build(args):
     cell = cells.kind(args.cell)
     rules = load(args.rules) if args.rules else load()
     name, params = cells.resolve(cell, {"l": args.l, "w": args.w, "fingers": args.fingers,
-                                        "style": args.style}, rules)
+                                        "style": args.style, "load_ratio": args.load_ratio}, rules)
     layout = cell.layout_module()
     drawing = Drawing(name, rules)
     layout.draw(drawing, params)
@@ -63,15 +64,32 @@ def release(args):
     return 0 if reached else 1
 
 
+class Parser(argparse.ArgumentParser):
+    """Reports a bad command line in one line, as every other refusal is reported."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def number(text):
+    """A finite number; argparse reports anything else as an invalid number."""
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="gusset-bits", description=__doc__)
+    top = Parser(prog="gusset-bits", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
     make = commands.add_parser("build", help="draw one cell and write its GDS and LEF under build/")
-    make.add_argument("--cell", required=True, help="pufcell or tap2h")
-    make.add_argument("--l", type=float, help="gate length in um")
-    make.add_argument("--w", type=float, help="device width in um, over all fingers")
+    make.add_argument("--cell", required=True, help=f"one of {', '.join(sorted(cells.KINDS))}")
+    make.add_argument("--l", type=number, help="gate length in um")
+    make.add_argument("--w", type=number, help="device width in um, over all fingers")
     make.add_argument("--fingers", type=int, help="fingers of each device")
     make.add_argument("--style", help="layout style (mirrored)")
+    make.add_argument("--load-ratio", type=number,
+                      help="load width over the bit line's load, at least 1.0 (refgen)")
     make.add_argument("--rules", help="rule table (default rules/sg13g2.csv)")
     make.add_argument("--out", default=str(BUILD), help="build folder")
     make.set_defaults(run=build)

@@ -1,0 +1,154 @@
+import pytest
+
+from conftest import ROOT, run_cli, signoff_extract
+from gusset_bits import cells, spice
+
+HAND_WRITTEN = (ROOT / "cells" / "gsb_refgen_1" / "gsb_refgen_1.cdl").read_text()
+
+
+def build(tmp_path, *args):
+    return run_cli("build", *args, "--out", str(tmp_path / "out"))
+
+
+def written(tmp_path):
+    out = tmp_path / "out"
+    return sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file())
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--load-ratio", "0.995"], "--load-ratio 0.995 is below 1.0"),
+    (["--load-ratio", "1.01"], "gives a load width of 0.3030 um, off the 0.005 um grid"),
+    (["--load-ratio", "3.25"], "a load of 0.975 um does not fit under the reservoir"),
+    (["--load-ratio"], "argument --load-ratio: expected one argument"),
+    (["--load-ratio", "1.5x"], "argument --load-ratio: invalid number value: '1.5x'"),
+    (["--load-ratio", "nan"], "argument --load-ratio: invalid number value: 'nan'"),
+    (["--l", "0.13"], "gsb_refgen_1 takes no parameter --l"),
+    (["--w", "0.3"], "gsb_refgen_1 takes no parameter --w"),
+    (["--fingers", "2"], "gsb_refgen_1 takes no parameter --fingers"),
+    (["--style", "mirrored"], "gsb_refgen_1 takes no parameter --style"),
+])
+def test_refused_ratio_gives_one_line_and_writes_nothing(tmp_path, args, message):
+    code, _, err = build(tmp_path, "--cell", "refgen", *args)
+    assert code != 0
+    lines = err.strip().splitlines()
+    assert len(lines) == 1 and message in lines[0], err
+    assert not (tmp_path / "out").exists() or written(tmp_path) == []
+
+
+@pytest.mark.parametrize("cell, name", [("pufcell", "gsb_pufcell_1"), ("tap2h", "gsb_tap2h")])
+def test_ratio_on_a_cell_without_load_is_refused(tmp_path, cell, name):
+    code, _, err = build(tmp_path, "--cell", cell, "--load-ratio", "1.5")
+    assert code != 0
+    assert err.strip() == f"gusset-bits: {name} has no load, so --load-ratio does not apply"
+    assert not (tmp_path / "out").exists()
+
+
+def test_default_ratio_is_the_library_cell(tmp_path):
+    code, out, err = build(tmp_path, "--cell", "refgen")
+    assert code == 0, err
+    assert written(tmp_path) == ["gds/gsb_refgen_1.gds", "lef/gsb_refgen_1.lef"]
+
+
+@pytest.mark.parametrize("ratio, name, width", [
+    ("1.0", "gsb_refgen_1_r100", "300n"),
+    ("2.0", "gsb_refgen_1_r200", "600n"),
+    ("3.2", "gsb_refgen_1_r320", "960n"),
+])
+def test_variant_carries_its_load(tmp_path, ratio, name, width):
+    code, out, err = build(tmp_path, "--cell", "refgen", "--load-ratio", ratio)
+    assert code == 0, err
+    assert written(tmp_path) == [f"cdl/{name}.cdl", f"gds/{name}.gds", f"lef/{name}.lef"]
+    cdl = (tmp_path / "out" / "cdl" / f"{name}.cdl").read_text()
+    expected = HAND_WRITTEN.replace(".SUBCKT gsb_refgen_1 ", f".SUBCKT {name} ")
+    expected = expected.replace("ML VREF VDD VSS VSS sg13_lv_nmos m=1 w=450n ",
+                                f"ML VREF VDD VSS VSS sg13_lv_nmos m=1 w={width} ")
+    assert cdl == expected
+
+
+def test_variant_changes_the_load_alone():
+    cell = cells.kind("refgen")
+    text = spice.variant(HAND_WRITTEN, cell, "gsb_refgen_1_r200", {"load_width": 0.6})
+    sizes = spice.devices(text, "gsb_refgen_1_r200")
+    assert sizes["ML"] == {"w": 0.6, "l": 1.0, "ng": 1}
+    assert {name: size for name, size in sizes.items() if name != "ML"} == {
+        name: size for name, size in spice.devices(HAND_WRITTEN, "gsb_refgen_1").items()
+        if name != "ML"}
+
+
+def test_variant_without_its_load_fails():
+    cell = cells.kind("refgen")
+    text = HAND_WRITTEN.replace("ML VREF", "MX VREF")
+    with pytest.raises(spice.SpiceError, match="no single load device ML"):
+        spice.variant(text, cell, "gsb_refgen_1_r200", {"load_width": 0.6})
+
+
+def test_garbled_device_line_fails():
+    text = HAND_WRITTEN.replace("ng=4", "ng4")
+    with pytest.raises(spice.SpiceError, match="unreadable device line"):
+        spice.devices(text, "gsb_refgen_1")
+
+
+def pmos(netlist, cell):
+    """Each sg13_lv_pmos of an extracted netlist: terminals, gate and sizes."""
+    devices = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_lv_pmos":
+            fields = dict(word.split("=", 1) for word in words[6:])
+            diffusion = sorted([(fields["ad"], fields["pd"]), (fields["as"], fields["ps"])])
+            devices.append({"drain": words[1], "gate": words[2], "source": words[3],
+                            "size": (fields["w"], fields["l"], *diffusion)})
+    assert devices, f"no PMOS in the extraction of {cell}"
+    return devices
+
+
+def test_variants_match_and_replica_copies_the_bit(tmp_path):
+    """signoff extract matches each build with its schematic; the replica's MP1 and MPT fingers
+    come out with the bit's width, length and diffusion."""
+    names = ["gsb_refgen_1"]
+    for args in (["--load-ratio", "1.0"], ["--load-ratio", "2.0"], ["--load-ratio", "3.2"]):
+        code, out, err = build(tmp_path, "--cell", "refgen", *args)
+        assert code == 0, err
+        names.append(out.split(":")[0])
+    for cell in ("refgen", "pufcell", "tap2h"):
+        code, _, err = build(tmp_path, "--cell", cell)
+        assert code == 0, err
+    out = tmp_path / "out"
+    config = tmp_path / "variants.toml"
+    config.write_text(
+        f'include = "{ROOT}/signoff/gusset.limits.toml"\n'
+        "[library]\n"
+        f"cells = {names + ['gsb_pufcell_1']!r}\n".replace("'", '"') +
+        f'layout = "{out}/gds/{{cell}}.gds"\n'
+        f'schematic = "{out}/cdl/{{cell}}.cdl"\n'
+        'joined = ["VSS"]\n'
+        'tap = "gsb_tap2h"\n'
+        "[[cell]]\n"
+        'name = "gsb_refgen_1"\n'
+        f'schematic = "{ROOT}/cells/gsb_refgen_1/gsb_refgen_1.cdl"\n'
+        "[[cell]]\n"
+        'name = "gsb_pufcell_1"\n'
+        f'schematic = "{ROOT}/cells/gsb_pufcell_1/gsb_pufcell_1.cdl"\n'
+        "[[cell]]\n"
+        'name = "gsb_tap2h"\n'
+        f'layout = "{out}/gds/gsb_tap2h.gds"\n'
+        f'schematic = "{ROOT}/cells/gsb_tap2h/gsb_tap2h.cdl"\n')
+    code, text = signoff_extract(tmp_path, *names, "gsb_pufcell_1", config=config)
+    assert code == 0, text
+    extracted = tmp_path / "build" / "extracted"
+
+    bit = pmos(extracted / "gsb_pufcell_1.spice", "gsb_pufcell_1")
+    bit_pull_up = sorted(device["size"] for device in bit if device["gate"] == "qb"
+                         and "VDD" in (device["drain"], device["source"]))
+    bit_transfer = sorted(device["size"] for device in bit if device["gate"] == "RWL_N")
+    assert len(bit_pull_up) == len(bit_transfer) == 2
+    for name in names:
+        replica = [device for device in pmos(extracted / f"{name}.spice", name)
+                   if device["gate"] == "VSS"]
+        pull_up = sorted(device["size"] for device in replica
+                         if "VDD" in (device["drain"], device["source"]))
+        transfer = sorted(device["size"] for device in replica
+                          if "VREF" in (device["drain"], device["source"]))
+        assert len(pull_up) == len(transfer) == 2, name
+        assert pull_up == bit_pull_up, name
+        assert transfer == bit_transfer, name

@@ -34,10 +34,12 @@ signoff/pending lists unmet items, and it lists every cell, row and fault of the
 | cell | what it is | ports | size (um) | area (um2) |
 | --- | --- | --- | --- | --- |
 | gsb_pufcell_1 | PUF bit: cross-coupled pair read through a PMOS transfer gate onto LBL, a dummy PMOS on QB | RWL_N LBL VDD VSS | 2.88 x 7.56 | 21.77 |
+| gsb_refgen_1 | read reference: the bit's pull-up path with both PMOS on, against a load NMOS 1.5 times the bit line's load, with a reservoir PMOS capacitor on VREF | VREF VDD VSS | 4.80 x 7.56 | 36.29 |
 | gsb_tap2h | n-tap to VDD under the middle rail, substrate taps to VSS under both outer rails | VDD VSS | 0.96 x 7.56 | 7.26 |
 
 For comparison, the kit's sg13g2_dfrbpq_1 takes 48.99 um2, so one bit with its share of a tap every
-38.4 um is under half a flip-flop. The areas are signoff's figures from the run recorded below.
+38.4 um is under half a flip-flop. The areas are signoff's figures, from the run recorded below for
+gsb_pufcell_1 and gsb_tap2h, and from a run of drc, abutment, lvs, pex, lef and original for gsb_refgen_1.
 
 gsb_pufcell_1 holds one finger of each device in each half, so each device straddles the middle rail.
 The QB side is the mirror image of the Q side on the device layers. Its devices are sg13_lv_nmos and
@@ -45,12 +47,22 @@ sg13_lv_pmos of 0.3/0.13 um in two fingers of 0.15 um. The dummy PMOS on QB has 
 source at VSS, so that it leaks as the transfer gate does towards the low bit line. LBL is a Metal2 pin at
 x = 0.24 um, RWL_N a Metal1 pin in the lower half.
 
+gsb_refgen_1 draws its replica of the bit's pull-up path as one strip in the lower PMOS band, with pads
+VREF, X, VDD, X and VREF: two fingers of MPT and two of MP1, each 0.15/0.13 um, on the bit's pads and
+pitch. MP1's fingers share the VDD pad as the bit's MP1 shares it with MP2, so the extracted replica
+fingers have the bit's w, l, ad, as, pd and ps. The reservoir MC (4.0/1.0 um) is four fingers of
+1.0 um: one beside the replica and three in the upper PMOS band, on a gate line through the middle
+rail. The load ML (0.45/1.0 um) lies under it in the lower NMOS band. VREF is a Metal2 pin at
+x = 3.12 um. Both outer rails carry pSD, as the kit's cells do, since a one-site kit cell between two
+cells without it is left with a rail piece under the area of pSD.k.
+
 ## Commands
 
 | command | does |
 | --- | --- |
 | `gusset-bits rules check` | proves every row of rules/sg13g2.csv against the kit's DRC deck (doc/rules_check.rst); `make rules` runs it |
 | `gusset-bits build --cell pufcell --l 0.13 --fingers 2 --style mirrored` | the library cell; other values of --l, --w (device width over all fingers) and --fingers give a variant such as gsb_pufcell_1_l150_f2_m, with the hand-written CDL's sizes replaced |
+| `gusset-bits build --cell refgen --load-ratio 1.5` | the reference; another ratio gives a variant such as gsb_refgen_1_r200 for 2.0, whose CDL is the hand-written one with ML's width, 0.3 um times the ratio, put in |
 | `gusset-bits build --cell tap2h` | the tap |
 | `gusset-bits symmetry` | the mirror-symmetry check of the built bit, after `signoff extract signoff/gusset.toml gsb_pufcell_1` |
 | `gusset-bits milestone` | whether signoff's last report reaches the first release |
@@ -58,6 +70,9 @@ x = 0.24 um, RWL_N a Metal1 pin in the lower half.
 `build` refuses, with one line and no file written, a finger under 0.15 um (Act.a), a length under
 0.13 um (Gat.a1 and Gat.a2) or over 10 um (the kit's models), a value off the 0.005 um grid, fingers under 1, an unknown cell or
 style, and a missing PDK_ROOT. The mirrored style draws one or two fingers; more fingers are refused.
+For refgen it refuses a load ratio below 1.0 (1.0 itself builds, DR-8), a ratio that puts ML's width
+off the grid or makes ML too wide to fit under the reservoir (over 3.2), --load-ratio on a cell without a
+load, and --l, --w, --fingers or --style. A missing or unreadable value is refused in one line as well.
 
 The mirror-symmetry check asks exact mirror equality of Activ, GatPoly, pSD, NWell and Cont about the
 cell's vertical axis, and wiring capacitance of Q and QB within 2% in the netlist that signoff extracts.
