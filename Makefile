@@ -8,8 +8,8 @@ PYTHON := $(VENV)/bin/python
 # Run the package from this tree, not from the installed entry point, so that a fault patch
 # applied to a copy of the project takes effect there.
 GUSSET := $(PYTHON) -m gusset_bits
-CELLS := pufcell tap2h
-BUILT := gsb_pufcell_1 gsb_tap2h
+CELLS := pufcell tap2h pufsa
+BUILT := gsb_pufcell_1 gsb_tap2h gsb_pufsa_1
 
 .PHONY: lib rules test symmetry views clean
 

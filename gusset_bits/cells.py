@@ -42,6 +42,7 @@ KINDS = {
                         defaults={"l": 0.13, "w": 0.3, "fingers": 2, "style": "mirrored"},
                         styles=("mirrored",)),
     "tap2h": CellKind("tap2h", "gsb_tap2h"),
+    "pufsa": CellKind("pufsa", "gsb_pufsa_1"),
 }
 
 

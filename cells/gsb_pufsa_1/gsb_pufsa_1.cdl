@@ -8,8 +8,8 @@
 MCN CLKN CLK VSS VSS sg13_lv_nmos m=1 w=800n l=130n ng=1
 MCP CLKN CLK VDD VDD sg13_lv_pmos m=1 w=1200n l=130n ng=1
 MT T CLKN VDD VDD sg13_lv_pmos m=1 w=4000n l=130n ng=4
-MI1 X1 BL T VDD sg13_lv_pmos m=1 w=3000n l=200n ng=4
-MI2 X2 BLB T VDD sg13_lv_pmos m=1 w=3000n l=200n ng=4
+MI1 X1 BL T VDD sg13_lv_pmos m=1 w=3000n l=200n ng=3
+MI2 X2 BLB T VDD sg13_lv_pmos m=1 w=3000n l=200n ng=3
 MP3 ON OP X1 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MP4 OP ON X2 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MN3 ON OP VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
