@@ -11,18 +11,32 @@ GUSSET := $(PYTHON) -m gusset_bits
 CELLS := pufcell pufsa refgen tap2h
 BUILT := gsb_pufcell_1 gsb_pufsa_1 gsb_refgen_1 gsb_tap2h
 
-.PHONY: lib rules test symmetry views clean
+# What the layouts and the extracted netlists are made from
+SOURCES := $(wildcard gusset_bits/*.py cells/*/layout.py cells/*/*.cdl) rules/sg13g2.csv \
+	signoff/gusset.toml
+
+.PHONY: cells lib rules test symmetry views clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-lib: $(VENV)/installed
+# Layouts, LEF and the extracted netlists
+cells: build/cells.done
+build/cells.done: $(VENV)/installed $(SOURCES)
 	for cell in $(CELLS); do $(GUSSET) build --cell $$cell; done
 	signoff extract signoff/gusset.toml $(BUILT)
+	touch $@
 
-symmetry: lib
+# Liberty at every corner and the specify includes, from the extracted netlists
+lib: build/lib.done
+build/lib.done: build/cells.done signoff/gusset.limits.toml
+	$(GUSSET) characterise
+	$(GUSSET) views
+	touch $@
+
+symmetry: cells
 	$(GUSSET) symmetry
 
 # Every row of the rule table against the kit's DRC deck
@@ -35,9 +49,13 @@ test: lib rules
 	signoff run signoff/gusset.toml | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# Copy the rebuilt LEF of each cell over the committed one, after a layout change.
+# Copy the rebuilt LEF, Liberty and specify includes over the committed ones, after a change.
 views: lib
 	for cell in $(BUILT); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	for include in build/verilog/*_specify.vh; do \
+	  cell=$$(basename $$include _specify.vh); cp $$include cells/$$cell/; done
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 clean:
 	rm -rf build

@@ -145,6 +145,7 @@ class CellPlan:
     arcs: tuple = ()                 # ClockedArc
     rest: dict = field(default_factory=dict)        # pin -> level while another is measured
     three_state: dict = field(default_factory=dict)  # pin -> levels that turn its driver off
+    open_pins: tuple = ()                            # pins left open in every run
     memory: dict = field(default_factory=dict)       # inner net -> level while the cell holds 1
     evaluated: dict = field(default_factory=dict)    # the same, in addition while CLK is high
     next_state: str = ""
@@ -162,7 +163,7 @@ class CellPlan:
 PUFSA = CellPlan(
     name="gsb_pufsa_1", inputs=("BL", "BLB", "CLK"), output="Q", clock="CLK",
     arcs=(ClockedArc({"BL": 1, "BLB": 0}, 1), ClockedArc({"BL": 0, "BLB": 1}, 0)),
-    rest={"BL": 1, "BLB": 0, "CLK": 0, "Q": 1}, memory={"qi": 1, "qn": 0},
+    rest={"BL": 1, "BLB": 0, "CLK": 0, "Q": 1}, open_pins=("LOAD",), memory={"qi": 1, "qn": 0},
     evaluated={"op": 1, "on": 0},
     next_state="BL&!BLB")
 PUFCELL = CellPlan(
@@ -242,7 +243,7 @@ class Bench:
                                       for net, value in levels.items())]
 
     def signal_ports(self):
-        return [port for port in self.ports if port not in ("VDD", "VSS")]
+        return [port for port in self.ports if port not in ("VDD", "VSS", *self.plan.open_pins)]
 
     @staticmethod
     def control(body):
@@ -323,7 +324,7 @@ class Bench:
         def attempt(offset, limit):
             return [f"alterparam offset = {offset}",
                     "reset",
-                    f"tran {max(5.0, stop * 1000 / 400):.3g}p {stop:.6g}n",
+                    f"tran {max(10.0, stop * 1000 / 300):.3g}p {stop:.6g}n",
                     "let delay = 1",
                     f"meas tran delay trig v({self.node(clock)}) val={half} rise=1 "
                     f"targ v({self.node(out)}) val={half} {sense}=1",
@@ -527,13 +528,31 @@ def leakage_states(plan):
         if plan.inputs:
             return [({pin: plan.rest[pin] for pin in plan.inputs},)]
         return [({},)]
+    # While CLK is high the latch holds the decision of its rising edge, so a state whose
+    # data disagree with the stored value depends on history. An operating point cannot fix
+    # that, so such states are left out.
     states = []
     for clock in (0, 1):
         for arc in plan.arcs:
             for stored in (0, 1):
-                state = {plan.clock: clock, **arc.state, plan.output: stored}
-                states.append((state,))
+                if clock and stored != arc.output_value:
+                    continue
+                states.append(({plan.clock: clock, **arc.state, plan.output: stored},))
     return states
+
+
+def constraint_value(figures, what):
+    """The search's result in ns; the search must pass at its upper bound and fail at its
+    lower one, or the limit lies outside them."""
+    if figures["nominal_good"] != 1 or figures["low_good"] != 0:
+        raise CharacteriseError(f"{what} does not bracket its limit")
+    return figures["offset"] * 1e9
+
+
+def check_level(final, value, vdd, what):
+    """The output must end within a tenth of the supply of the rail that value names."""
+    if abs(final - (vdd if value else 0.0)) > 0.1 * vdd:
+        raise CharacteriseError(f"{what}: the output ends at {final:.3g} V, not at {value}")
 
 
 def when(state):
@@ -545,7 +564,8 @@ def interpolate(x0, x1, y0, y1, x):
 
 
 def far_from(simulated, interpolated):
-    return abs(simulated - interpolated) > max(BETWEEN_POINTS * abs(simulated), BETWEEN_POINTS_NS)
+    allowed = max(BETWEEN_POINTS * abs(simulated), BETWEEN_POINTS_NS)
+    return abs(simulated - interpolated) > allowed * (1 + 1e-9)
 
 
 def midpoints(values, checked):
@@ -628,10 +648,12 @@ class Characterisation:
                 result.passive[pin] = (supply_rise * vdd * 1e12, supply_fall * vdd * 1e12)
             for index, (state,) in enumerate(leakage_states(plan)):
                 figures = values[(cell, corner_name, "leakage", index)]
-                if plan.clock and abs(figures["final"] - bench.level(state[plan.output])) > 0.1 * vdd:
-                    raise CharacteriseError(f"{cell} at {corner_name}: the output does not hold "
-                                            f"{state[plan.output]} in the state {when(state)}")
-                result.leakage.append((when(state), -figures["current"] * vdd * 1e12))
+                if plan.clock:
+                    check_level(figures["final"], state[plan.output], vdd,
+                                f"{cell} at {corner_name}, state {when(state)}")
+                # A cell with no path between its supplies reads a current of the solver's
+                # noise, either sign; power drawn from VDD is never below zero.
+                result.leakage.append((when(state), max(0.0, -figures["current"] * vdd * 1e12)))
             for kind in ("setup", "hold"):
                 for arc_index, arc in enumerate(plan.arcs):
                     rows = []
@@ -639,12 +661,8 @@ class Characterisation:
                         row = []
                         for clock_index in range(len(result.constraint_slews)):
                             key = (cell, corner_name, kind, arc_index, data_index, clock_index)
-                            figures = values[key]
-                            if figures["nominal_good"] != 1 or figures["low_good"] != 0:
-                                raise CharacteriseError(
-                                    f"{cell} at {corner_name}: the {kind} search for "
-                                    f"{arc.when} does not bracket its limit")
-                            row.append(figures["offset"] * 1e9)
+                            row.append(constraint_value(values[key], f"{cell} at {corner_name}: "
+                                                        f"the {kind} search for {arc.when}"))
                         rows.append(row)
                     result.constraints[(kind, arc_index)] = rows
 
@@ -667,10 +685,8 @@ class Characterisation:
         vdd = bench.vdd
         for index, load in enumerate(loads):
             start, stop = windows[index]
-            final = values[f"final{index}"]
-            if abs(final - bench.level(arc.output_value)) > 0.1 * vdd:
-                raise CharacteriseError(f"{bench.plan.name} at {bench.corner.name}: {arc.when} "
-                                        f"does not give {arc.output_value} at {slew} ns, {load} pF")
+            check_level(values[f"final{index}"], arc.output_value, vdd,
+                        f"{bench.plan.name} at {bench.corner.name}, {arc.when}, {slew} ns, {load} pF")
             charge = -(values[f"charge{index}"] - values[f"rest{index}"] * (stop - start) * 1e-9)
             energy = charge * vdd * 1e12
             if arc.output_value:

@@ -96,7 +96,8 @@ def characterise_cells(args):
 def views(args):
     typical = liberty.read(args.liberty)
     out = Path(args.out)
-    for name in args.cells or list(characterise.PLANS):
+    signal_cells = [name for name, plan in characterise.PLANS.items() if plan.inputs or plan.output]
+    for name in args.cells or signal_cells:
         write_whole(out / f"{name}_specify.vh", liberty.specify(typical, name))
     print(f"specify includes: {out}")
     return 0
@@ -166,7 +167,7 @@ def parser():
     liberty_run.set_defaults(run=characterise_cells)
     written = commands.add_parser("views", help="Verilog specify includes from the typical Liberty")
     written.add_argument("--liberty", default=str(BUILD / "lib" / "gusset_typ_1p20V_25C.lib"))
-    written.add_argument("--cells", nargs="*", help="default: every cell with a plan")
+    written.add_argument("--cells", nargs="*", help="default: every cell with signal pins")
     written.add_argument("--out", default=str(BUILD / "verilog"))
     written.set_defaults(run=views)
     first = commands.add_parser("milestone", help="whether signoff's report reaches the first release")

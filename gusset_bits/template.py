@@ -47,11 +47,18 @@ def draw_frame(drawing, sites):
 
 
 def draw_psd_bands(drawing, shape):
-    """pSD over both PMOS bands, past each side as the kit's cells draw it."""
+    """pSD over both PMOS bands and both VSS rails, past each side as the kit's cells draw it.
+
+    Every kit cell carries pSD over its VSS rail for its tie strip. A tapless cell draws the
+    same piece, since a sg13g2_fill_1 standing alone between two cells without it leaves a
+    rail piece under the area of pSD.k."""
     rules = drawing.rules
     overhang = rules.get("template.psd_overhang")
     drawing.rect("pSD", -overhang, rules.get("template.psd_low_bottom"),
                  shape.width + overhang, rules.get("template.psd_low_top"))
     drawing.rect("pSD", -overhang, rules.get("template.psd_high_bottom"),
                  shape.width + overhang, rules.get("template.psd_high_top"))
+    rail = rules.get("template.psd_rail_half_height")
+    for y in (0.0, shape.height):
+        drawing.rect("pSD", -overhang, y - rail, shape.width + overhang, y + rail)
 

@@ -2,9 +2,10 @@
 * A StrongARM stage with a PMOS input pair, since both inputs sit near ground in use, resets
 * its outputs ON and OP low while CLK is low and resolves them when CLK rises. A NOR SR latch
 * holds the result while CLK is low, and Q is high when BL was above BLB. ML is the column's
-* bit-line load.
-.SUBCKT gsb_pufsa_1 BL BLB CLK Q VDD VSS
-*.PININFO BL:I BLB:I CLK:I Q:O VDD:B VSS:B
+* bit-line load, on its own pin LOAD, which the column joins to BL. The load draws DC current
+* while the bit line is high, so it stays off the input pin, whose capacitance is then a gate's.
+.SUBCKT gsb_pufsa_1 BL BLB CLK LOAD Q VDD VSS
+*.PININFO BL:I BLB:I CLK:I LOAD:B Q:O VDD:B VSS:B
 MCN CLKN CLK VSS VSS sg13_lv_nmos m=1 w=800n l=130n ng=1
 MCP CLKN CLK VDD VDD sg13_lv_pmos m=1 w=1200n l=130n ng=1
 MT T CLKN VDD VDD sg13_lv_pmos m=1 w=4000n l=130n ng=4
@@ -28,5 +29,5 @@ MB3 B3 OP VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MB4 QN QI B3 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MON Q QN VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
 MOP Q QN VDD VDD sg13_lv_pmos m=1 w=1000n l=130n ng=1
-ML BL VDD VSS VSS sg13_lv_nmos m=1 w=300n l=1000n ng=1
+ML LOAD VDD VSS VSS sg13_lv_nmos m=1 w=300n l=1000n ng=1
 .ENDS

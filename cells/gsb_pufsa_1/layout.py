@@ -28,7 +28,7 @@ NM_PER_UM = 1000
 # Diffusion strips from left to right: device names are gates, other names are contacted pads,
 # JOINT is a shared node without contacts and a (net, width) pair is a pad of that width.
 JOINT = "~"
-LOAD = ("BL", "ML", "VSS")
+LOAD = ("LOAD", "ML", "VSS")
 INPUT_LEFT = ("T", "MI1", "X1", "MI1", "T", "MI1", "X1", "MP3", "ON")
 INPUT_RIGHT = ("OP", "MP4", "X2", "MI2", "T", "MI2", "X2", "MI2", "T")
 TAIL_LEFT = ("CLKN", "MCP", "VDD", "MT", "T", "MT", "VDD", "MA3", JOINT, "MA4", "QI")
@@ -388,12 +388,6 @@ def draw(drawing, params):
     shape = draw_frame(drawing, SITES)
     draw_psd_bands(drawing, shape)
     height = shape.height
-    # Draw pSD over both VSS rails as the kit's tie strips do. Every kit cell brings such a piece,
-    # and a fill_1's alone between two cells without it is under pSD.k.
-    rail_psd = rules.get("template.psd_rail_half_height")
-    overhang = rules.get("template.psd_overhang")
-    for y in (0.0, height):
-        drawing.rect("pSD", -overhang, y - rail_psd, shape.width + overhang, y + rail_psd)
     lower = Half(drawing, height, upper=False)
     upper = Half(drawing, height, upper=True)
     low = Wiring(lower)
@@ -550,15 +544,19 @@ def draw(drawing, params):
         lower.contact(x, row.gate_row_p)
         low.side_caps(x, row.gate_row_p)
 
+    # LOAD on the first track, beside BL, so that the block joins the two at the cell's edge
+    load_pad = load.pad("LOAD")
+    low.pad_stripe(load, load_pad, to_y=row.gate_row_n)
+    load_track = rules.get("template.pin_offset")
+    low.m1(load_pad.x, row.gate_row_n, load_track, row.gate_row_n)
+    low.via_pad(load_track, row.gate_row_n, vertical=False, widen=1)
+    pins = {"LOAD": (lower, load_track, 0.0, row.gate_row_n + m2_end)}
+
     # BL and BLB
-    bl_pad = load.pad("BL")
-    low.pad_stripe(load, bl_pad, to_y=row.gate_row_p)
-    low.m1(bl_pad.x, row.gate_row_p, input_contacts["MI1"], row.gate_row_p)
-    pins = {}
     for net, device in (("BL", "MI1"), ("BLB", "MI2")):
         x = track(rules, input_contacts[device])
         low.m1(x, row.gate_row_p, input_contacts[device], row.gate_row_p)
-        low.via_pad(x, row.gate_row_p, vertical=False, widen=1 if x > axis else 0)
+        low.via_pad(x, row.gate_row_p, vertical=False, widen=1 if x > axis else -1)
         pins[net] = (lower, x, row.gate_row_n, row.gate_row_p + m2_end)
 
     # CLKN row, rising beside each inner T pad

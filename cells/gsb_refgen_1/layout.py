@@ -214,12 +214,6 @@ def draw(drawing, params):
     place = plan(rules, params)
     shape = draw_frame(drawing, place.sites)
     draw_psd_bands(drawing, shape)
-    # pSD under both outer rails, as the kit's cells draw it. A one-site kit cell between two
-    # cells without it keeps a rail piece under the area of pSD.k.
-    rail_psd = rules.get("template.psd_rail_half_height")
-    overhang = rules.get("template.psd_overhang")
-    for y in (0.0, shape.height):
-        drawing.rect("pSD", -overhang, y - rail_psd, shape.width + overhang, y + rail_psd)
     pad = pad_size(rules)
     m1 = "Metal1"
     extension = rules.get("Gat.c")

@@ -10,15 +10,12 @@ def draw(drawing, params):
     shape = draw_frame(drawing, SITES)
     draw_psd_bands(drawing, shape)
     half = rules.get("template.tapstrip_half_height")
-    psd_half = rules.get("template.psd_rail_half_height")
-    overhang = rules.get("template.psd_overhang")
     pitch = rules.get("template.site_width")
     columns = [rules.get("template.pin_offset") + k * pitch for k in range(SITES)]
 
-    # Substrate ties under the outer rails
+    # Substrate ties under the outer rails, inside the frame's rail pSD
     for y in (0.0, shape.height):
         drawing.rect("Activ", 0.0, y - half, shape.width, y + half)
-        drawing.rect("pSD", -overhang, y - psd_half, shape.width + overhang, y + psd_half)
         for x in columns:
             drawing.contact(x, y)
 
