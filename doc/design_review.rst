@@ -4,8 +4,9 @@ Design review table
 This table follows each finding of the design review of the plan (Design review of the plan, DR-1 to
 DR-20) into the project. Each row gives the failing case, the severity that the review gave it, the fix
 in the plan or the reason for none, and the test or run that covers it. Where no test covers a row yet,
-the row names the step of the plan's Order of work that will cover it. A second table holds the cases
-from a second review of the plan. Both tables are kept up to date as parts are built.
+the row names the step of the plan's Order of work that will cover it. Further tables hold the findings
+of the plan's second and third reviews and of the review of the sense latch's LOAD pin. All tables are
+kept up to date as parts are built.
 
 Findings of the design review
 -----------------------------
@@ -78,15 +79,23 @@ Findings of the design review
      - The rows are restated (no trip at any corner's own supply and temperature, falling-supply trip,
        hot trip at 1.08 V, spread at 25 C). The sensing replica is compared with the 1.5x reference,
        with a trip line of about 1 mV/C worked by hand first.
-     - Step 6, gsb_tamper_1 (not built yet). See case 6 of Table 2.
+     - Step 6, gsb_tamper_1 (not built yet). See R2-6 in Table 2.
    * - DR-6
      - Sense latch judged with BL = BLB
      - signoff's logic check drives BL = BLB, where a StrongARM latch is metastable, so its output and
        its delay have no bound.
      - high
-     - legal = "BL ^ BLB" and when conditions on the CLK to Q arcs. BL's capacitance is characterised
-       as signoff measures it, or the load moves off the latch's input pin.
-     - Step 3, gsb_pufsa_1 and the BL/BLB fault (not built yet).
+     - legal = "BL ^ BLB" and when conditions on the CLK to Q arcs. BL's capacitance could not be
+       characterised as signoff measures it while the load sat on BL: signoff's charge over swing
+       gave 0.21 to 2.17 fF at typ, below the 3.15 fF of the same PMOS gate on BLB, since the load's
+       DC current enters its figure. The load therefore moved to its own pin LOAD, which the column
+       joins to BL and which logic and arcs leave open (bias "open"). A reviewer's findings on that
+       change are the rows of Table 4.
+     - signoff's logic and arcs checks pass for gsb_pufsa_1 at every corner, BL's capacitance
+       included (3.15 fF in Liberty at typ, 3.33 to 6.41 fF in signoff's runs). The [[fault]]
+       pufsa_bl_blb_swapped (tests/faults/pufsa_bl_blb_swapped.patch, BL and BLB exchanged in layout
+       and CDL alike) fails signoff's logic check, run by its faults check. tests/test_liberty.py
+       holds Liberty's pins and Verilog's ports to the CDL's, LOAD as inout.
    * - DR-7
      - Monte Carlo bisection redraws mismatch at every reset
      - With the seed set in .control, each reset draws a new die (3.60, 4.99 and 4.67 uA from one
@@ -133,7 +142,7 @@ Findings of the design review
      - high
      - gsb_trng_1 and gsb_trngcap_1 are built together, with trng_cover (range over each sample's own
        offset) and trng_step (step against the noise sigma, every corner).
-     - Step 5, gsb_trng_1 with gsb_trngcap_1 (not built yet). See case 5 of Table 2.
+     - Step 5, gsb_trng_1 with gsb_trngcap_1 (not built yet). See R2-5 in Table 2.
    * - DR-12
      - 100 samples cannot show a 32-bit block's read margin
      - Zero misses in 100 samples bound the miss rate of a bit only to 2.95%, so a 32-bit block reads
@@ -141,7 +150,9 @@ Findings of the design review
      - medium
      - Rows read_margin_mean and read_margin_sigma on 200 samples, and the goal read_margin_4sigma,
        which adds the latch offset.
-     - Step 4, the pufread samples and the goal (not built yet).
+     - signoff's spec check runs pufread on 200 mismatch samples at typ: read_margin_mean 358.0 mV
+       (at least 100) and read_margin_sigma 27.2 mV (at most 30) are met. The goal waits for
+       sa_offset_sigma, which step 4's saoffset bench measures.
    * - DR-13
      - 32-bit readout register dwarfs the bit array
      - 32 sg13g2_dfrbpq_1 take 1,568 um2 against about 697 um2 of bits.
@@ -194,7 +205,10 @@ Findings of the design review
      - medium
      - pufread, whose margin rows bind at every corner, stands in for pufcell and refgen, trng_step for
        trng and the tamper rows for tamper.
-     - Step 3, the pufread bench, and steps 5 and 6 for trng and tamper (not built yet).
+     - benches/pufread.sp, named as the bench of gsb_pufcell_1 and gsb_refgen_1 in
+       signoff/gusset.toml. signoff's logic check reports both cells judged by pufread, whose
+       read_margin_high and read_margin_low are met at every corner (the least, at slow, 338.7 and
+       369.5 mV). Steps 5 and 6 for trng and tamper (not built yet).
    * - DR-19
      - Offset-sigma rows had no bound
      - Rows that only report cannot turn from pass to fail, so no fault can aim at them.
@@ -213,88 +227,169 @@ Note on DR-14. While gsb_pufcell_1 was drawn, we found that the kit cells' pSD o
 strip reaches 0.18 um into the neighbouring row. The NMOS gates of gsb_pufcell_1 therefore sit 0.30 um
 (pSD.j) from it. The abutment check reported pSD.j before the fix.
 
-Cases from the second review
-----------------------------
+Findings of the second and third reviews
+----------------------------------------
 
-Table 2 holds the six cases of "Cases from a second review of the plan". The decks are in study/review2
-and run from its run.sh. They simulate schematic-level sketches at the specification's corners, without
-layout parasitics, mismatch or the column's deselected bits, so none of them stands for a bench of the
-specification.
+Table 2 holds the findings of the plan's second review (R2-1 to R2-6) and Table 3 those of its third
+(R3-1 to R3-4). The decks of study/review2 simulate schematic sketches of the second review's cases at
+the specification's corners, without layout parasitics, mismatch or the column's deselected bits, and
+run from its run.sh; study/read_path holds the schematic decks that sized the read path.
 
-.. list-table:: Table 2. Cases 1 to 6 of the second review
+.. list-table:: Table 2. Findings R2-1 to R2-6
    :header-rows: 1
-   :widths: 5 25 20 32 18
+   :widths: 6 24 8 28 34
 
-   * - case
+   * - id
      - failing case
-     - what was run
-     - result
-     - status
-   * - 1
+     - severity
+     - fix
+     - covered by
+   * - R2-1
      - The column cell and the sense latch would each hold a bit-line load. With both on the line, a
        stored 1 settles below VREF and reads as 0.
-     - case1_column_loads.sp, operating point at tt, ss and ff
-     - margin_high with two loads is -162, -150 and -179 mV at tt, ss and ff, and with one load 104, 90
-       and 115 mV. A stored 0 leaves the line within 4 uV of 0 V.
-     - holds; not built yet, rule added to the part's description and the case is on the pending list
-   * - 2
-     - tamper_notrip is sampled at typ only, so false trips at the slow corner's supply and temperature
-       go unseen.
-     - case2_false_trips.py, normal distribution, no circuit
-     - A sensor that trips at 0.975 V at 25 C, rises 1 mV/C and spreads 15 mV trips in 36.9% of samples
-       at 1.08 V and 125 C (about 74 of 200) and in none at tt.
-     - holds; not built yet, rule added to the part's description and the case is on the pending list
-   * - 3
-     - The sense latch is never clocked at the input levels that the column really gives it.
-     - not simulated, part not built
-     - The levels of case 1 are VREF from 0.85 to 1.02 V and a stored 1 about 0.1 V above it, not the
-       0 to 0.3 V that the case assumes.
-     - not built yet; on the pending list
-   * - 4
-     - Routed wires load one node of the TRNG latch more than the other and unbalance it.
-     - not simulated, part not built
-     - The case's arithmetic is consistent (10 um at 0.15 fF/um on a 10 fF node moving 0.3 V gives
-       45 mV). The wire and node capacitance were not checked against the kit.
-     - not built yet; on the pending list
-   * - 5
+     - high
+     - The column's only load sits in gsb_pufsa_1, on its pin LOAD; gsb_pufcol8_1 carries none, and
+       pufread also runs on gsb_pufcol8_1 joined to the latch once that cell exists.
+     - study/review2 case1_column_loads.sp: margin_high with two loads is -162, -150 and -179 mV at
+       tt, ss and ff, with one load 104, 90 and 115 mV. pufread runs on eight gsb_pufcell_1 joined to
+       gsb_pufsa_1; tests/test_columns.py holds every bench to one load a column. gsb_pufcol8_1 comes
+       with step 6 and stands on the pending list.
+   * - R2-2
+     - tamper_notrip sampled at typ only misses false trips at the slow corner's supply and
+       temperature.
+     - high
+     - tamper_notrip names all three corners, 200 samples each, and the trip line aims at 1.5 mV/C
+       with four trip-point sigmas of margin at the slow corner.
+     - study/review2 case2_false_trips.py: a sensor tripping at 0.975 V at 25 C, rising 1 mV/C with
+       15 mV sigma, trips in 36.9% of samples at 1.08 V and 125 C. The locked row now samples every
+       corner. gsb_tamper_1 comes with step 6.
+   * - R2-3
+     - The sense latch is never clocked at its real input levels, where an NMOS input pair has both
+       inputs near threshold, while logic and Liberty at full swing pass.
+     - high
+     - Rows sense_read and sense_delay from the pufsense bench at every corner; saoffset ramps about
+       VREF; the controller reads Q one clock later.
+     - benches/pufsense.sp, run by signoff's spec check: four columns clocked together read their
+       stored values at every corner (read_ok 1) with clk_q_ns 0.466, 0.744 and 0.304 ns at typ,
+       slow and fast. gsb_pufsa_1 has a PMOS input pair for these levels (study/read_path). The
+       test test_swapped_latch_inputs_read_wrong_values in tests/test_pufsense.py applies the BL/BLB
+       fault to a copy and sees read_ok 0. saoffset comes with step 4 and the controller with step 5.
+   * - R2-4
+     - Routed latch nodes unbalance the random-bit latch beyond its trim.
+     - medium
+     - gsb_trng_1 holds its whole trim, and no latch node leaves the cell.
+     - The case's arithmetic (10 um at 0.15 fF/um on a 10 fF node moving 0.3 V gives 45 mV) was not
+       checked against the kit. gsb_trng_1 comes with step 5.
+   * - R2-5
      - One minimum MOS capacitor unit moves the latch's balance far more than trng_step allows.
-     - case5_trim_unit.sp, AC point at 1 MHz and a slow gate ramp, tt
-     - A 0.15/0.13 um NMOS has 0.311 fF of gate capacitance in inversion and 0.204 fF in depletion. One
-       unit steps 9.33 mV whole and 3.22 mV from inversion to depletion, against a limit of 0.322 mV
-       (half the kT/C sigma of one 10 fF node, 0.644 mV).
-     - holds; not built yet, rule added to the part's description and the case is on the pending list
-   * - 6
-     - A sensing replica of the reference's devices never crosses the reference, and the plan's trip
-       line misses tamper_hot.
-     - case6_tamper_replica.sp, supply sweep 0.8 to 1.32 V at 25 C and temperature sweep -40 to 175 C
-       at 1.08 V, at tt, ss and ff
-     - The replica stays 80 to 384 mV above the reference over the supply sweeps and 57 to 165 mV above
-       it over the temperature sweeps, so it never crosses.
-     - holds; not built yet, rule added to the part's description and the case is on the pending list
+     - high
+     - Strength trim, coarse and fine legs inside gsb_trng_1, budgeted by a study before layout.
+     - study/review2 case5_trim_unit.sp: one 0.15/0.13 um NMOS unit steps 9.33 mV whole and 3.22 mV
+       from inversion to depletion against a limit of 0.322 mV. The study and gsb_trng_1 come with
+       step 5.
+   * - R2-6
+     - A sensing replica of the reference's own devices never crosses the reference.
+     - high
+     - The sensing branch follows a law of its own against the self-tracking reference, about 0.9 V at
+       25 C rising 1.5 mV/C, from a study at five process corners before layout.
+     - study/review2 case6_tamper_replica.sp: the replica stays 80 to 384 mV above the reference over
+       the supply sweeps and 57 to 165 mV over the temperature sweeps. The study and gsb_tamper_1
+       come with step 6.
 
-Each case that held sets a rule that its part must follow when it is built.
+.. list-table:: Table 3. Findings R3-1 to R3-4
+   :header-rows: 1
+   :widths: 6 24 8 28 34
 
-Case 1. The column cell gsb_pufcol8_1 carries no bit-line load, and the one load sits in gsb_pufsa_1.
-The margins of pufread must also run on a column joined to the sense latch. Note that the one-load margin
-at tt, 104 mV in the schematic sketch, lies only 4 mV above the 100 mV bound of read_margin_mean before
-mismatch, which step 3 must watch.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - Four sense latches clocked together on one VREF lift it far enough that a stored 1 reads as 0.
+     - high
+     - pufsense runs four latches on one extracted VREF, and gsb_refgen_1 holds a reservoir on VREF
+       sized by that bench.
+     - study/read_path sense.sp sized the reservoir at 4.0/1.0 um (with 0.15 um the stored-1 read
+       took 1.17 ns at ss). On the extracted cells pufsense lifts VREF by 139, 125 and 158 mV at typ,
+       slow and fast and reads every value. pufread takes its stored-1 margin during the kickback of
+       four latches: read_margin_high 235 mV at slow, read_margin_mean 245 mV and read_margin_sigma
+       28.3 mV over 200 samples.
+   * - R3-2
+     - The spec rows' share of CI was about 8 times too small, and a slow ramp was the costly way to
+       find an offset.
+     - high
+     - Static figures from one DC sweep, clocked ones from a search inside one run; each bench's cost
+       a sample kept in the README.
+     - The README gives pufread's and pufsense's cost a run. The offset benches come with step 4.
+   * - R3-3
+     - The tamper trip line fails its own four-sigma rule at the slow corner.
+     - high
+     - The study checks the slow corner's mean at 125 C plus four sigmas against 1.08 V and adds trim
+       legs if no law gets there.
+     - The tamper study comes with step 6.
+   * - R3-4
+     - Coarse and fine TRNG legs do not join at the carry.
+     - medium
+     - The fine range overlaps at least 1.5 coarse steps at every corner; the loop sets the coarse
+       code once and then tracks with the fine code only.
+     - The random-bit study comes with step 5.
 
-Case 2. tamper_notrip is sampled at every corner, at that corner's own supply and temperature, not at
-typ only.
+Each finding whose part is not built yet stands on signoff/pending.
 
-Case 5. The trim must be budgeted for range, step and added node capacitance together before gsb_trng_1
-is drawn, since one minimum MOS unit is far too coarse. The budget must also state whether trng_step's
-noise sigma is that of one node or the differential figure of two nodes (Design review of the plan,
-DR-11). The case holds with either.
+Review of the LOAD pin
+----------------------
 
-Case 6. The sensing branch needs a supply and temperature law of its own, since a replica of the
-reference's devices never crosses it. The trip line of the plan, 0.9 V at 25 C rising 1 mV/C, reaches
-1.08 V only at 205 C. A hot trip at 1.08 V between 130 and 175 C needs either a trip point of 0.93 to
-0.975 V at 25 C at 1 mV/C, or a slope of 1.2 to 1.71 mV/C from 0.9 V.
+Moving the load to its own pin changes the plan's ports of gsb_pufsa_1 (BL BLB CLK LOAD Q VDD VSS),
+so a reviewer read the change before it was built. Table 4 holds the findings.
+
+.. list-table:: Table 4. Findings on the LOAD pin
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L-1
+     - One load a column (R2-1 in Table 2) now rests on the netlists. A latch whose LOAD is left
+       open, or joined to another column, passes every signoff check.
+     - high
+     - gusset_bits/columns.py reads a SPICE netlist and requires each latch's LOAD on its BL and one
+       load on each bit line.
+     - tests/test_columns.py: every bench with a latch, and cases with LOAD open, two loads on one
+       line and the old six ports, each of which fails. The block's netlist comes with step 5 and
+       stands on the pending list.
+   * - L-2
+     - A Liberty file without LOAD passes signoff, but Yosys stops on the block's netlist.
+     - medium
+     - The characteriser writes LOAD as an inout pin with no timing.
+     - test_liberty_and_verilog_pins_are_the_cdl_ports in tests/test_liberty.py.
+   * - L-3
+     - The BL/BLB fault patch edited the load's line, which moved.
+     - low
+     - The patch was made again from the new layout and CDL.
+     - signoff's faults check, which finds the logic check failing on the patched copy.
+   * - L-4
+     - A LOAD pin far from BL makes the router join them over the cell, on one side of the latch.
+     - low
+     - LOAD is on the first track (x = 0.24 um) of the lower half, beside BL at 0.72 um.
+     - The drawn layout; signoff's drc, lvs and lef pass.
+   * - L-5
+     - The characteriser held LOAD at 0 V while signoff leaves it open.
+     - low
+     - The characteriser leaves LOAD open in every run.
+     - signoff's arcs check agrees with Liberty's capacitance and leakage at every corner.
+   * - L-6
+     - The router's repair may buffer a bit line, or VREF, which carry analog levels.
+     - low
+     - dont_touch on the four bit lines and VREF in the block flow.
+     - Step 5, the block (not built yet); on the pending list.
 
 Open rows
 ---------
 
-Every row of Table 1 that is not covered yet, and every case of Table 2 whose part is not built yet,
-stands on signoff/pending, the project's list of unmet items. A row leaves that list when the test or
-run named here covers it, and this table is updated in the same change.
+Every row of these tables that is not covered yet stands on signoff/pending, the project's list of
+unmet items. A row leaves that list when the test or run named here covers it, and these tables are
+updated in the same change.

@@ -79,17 +79,17 @@ def characterise_cells(args):
     extracted = Path(args.extracted)
     netlists = {plan.name: extracted / f"{plan.name}.spice" for plan in plans}
     areas = {plan.name: lef_area(Path(args.lef) / f"{plan.name}.lef") for plan in plans}
-    work = characterise.Characterisation(plans, chosen, netlists, areas, args.run_dir,
-                                         args.jobs or os.cpu_count() or 1)
-    results = work.run()
+    workers = args.jobs or len(os.sched_getaffinity(0))
+    results = characterise.Characterisation(plans, chosen, netlists, areas, args.run_dir,
+                                            workers).run()
     out = Path(args.out)
-    for corner in chosen:
-        rules = characterise.conventions(corner)
-        text = liberty.library(f"gusset_{corner.name}", corner, rules,
-                               [results[(plan.name, corner.name)] for plan in plans])
-        path = out / f"gusset_{corner.name}.lib"
+    texts = [(out / f"gusset_{corner.name}.lib",
+              liberty.library(f"gusset_{corner.name}", corner, characterise.conventions(corner),
+                              [results[(plan.name, corner.name)] for plan in plans]))
+             for corner in chosen]
+    for path, text in texts:
         write_whole(path, text)
-        print(f"{corner.name}: {path}")
+        print(f"{path}")
     return 0
 
 
@@ -163,7 +163,8 @@ def parser():
     liberty_run.add_argument("--lef", default=str(BUILD / "lef"))
     liberty_run.add_argument("--out", default=str(BUILD / "lib"))
     liberty_run.add_argument("--run-dir", default=str(BUILD / "characterise"))
-    liberty_run.add_argument("--jobs", type=int, help="workers, one ngspice run each (default: cores)")
+    liberty_run.add_argument("--jobs", type=int,
+                             help="workers, one ngspice run each (default: the cores this process may use)")
     liberty_run.set_defaults(run=characterise_cells)
     written = commands.add_parser("views", help="Verilog specify includes from the typical Liberty")
     written.add_argument("--liberty", default=str(BUILD / "lib" / "gusset_typ_1p20V_25C.lib"))

@@ -1,0 +1,83 @@
+Characterisation
+================
+
+``gusset-bits characterise`` writes lib/gusset_CORNER.lib for every corner of the specification
+(typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) from its own ngspice runs on the netlists that
+``signoff extract`` writes under build/extracted. ``gusset-bits views`` then writes each cell's
+Verilog specify include from the typical file. ``make lib`` runs both, and ``make views`` copies the
+results over the committed files, which signoff's rebuilt check holds to the rebuilt ones.
+
+Conventions
+-----------
+
+Units, delay and slew thresholds and the index grids are read from the kit's own Liberty file of the
+same corner, so they are never typed twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - units
+     - 1 ns, 1 V, 1 uA, 1 pF, 1 pW, as the kit's header
+   * - delay
+     - input at 50% to output at 50%
+   * - slew
+     - 20% to 80%, the time as measured
+   * - input edge
+     - a straight ramp whose 20% to 80% time is the index value
+   * - delay and power tables
+     - the kit's 7 slews by 7 loads, with midpoints added where needed (below)
+   * - setup and hold
+     - 3 by 3: the kit's first, second and last constraint slews, on the data and on the clock
+
+Measurements
+------------
+
+Each job is one ngspice run in its own folder with one thread. A thread pool runs the jobs of all
+corners, one worker a core unless ``--jobs`` says otherwise. Inner nets start from initial
+conditions (the latch's QI and QN, the bit's Q and QB), so no run spends time on a first clock cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+   * - CLK to Q delay, transition and internal energy
+     - one run a slew, the loads in a loop; the energy is the supply's charge times VDD, less
+       leakage over the window and, for a rising output, the load's C V\ :sup:`2`
+   * - midpoints
+     - each slew midpoint is simulated at the smallest and largest load, each load midpoint at the
+       smallest and largest slew; a midpoint whose delay or transition lies more than 5% (and more
+       than 2 ps) from the linear interpolation of its neighbours is added with its whole row or
+       column; two rounds at most
+   * - setup and hold
+     - a bisection of 9 steps inside one run, with the mismatch-free circuit kept across
+       alterparam and reset; the limit is the least offset at which the output reaches its value
+       with at most 10% more delay than with the data far from the clock; a search that does not
+       pass at its upper bound and fail at its lower one stops the run
+   * - pin capacitance and passive energy
+     - the pin rises and falls once at the kit's second slew, with the other pins at rest; charge
+       over swing from the pin's source, and the supply's energy on each edge
+   * - leakage
+     - the supply's current after 2 ns from initial conditions, for every legal state with the
+       stored value; states with CLK high and the data against the stored value are left out, since
+       the latch's history, not an operating point, decides them
+
+The sense latch's data pins move together (BL and BLB complementary), as signoff's ``legal = "BL ^ BLB"``
+drives them. Its CLK to Q arcs carry ``when`` conditions for both input states, each with only the
+output edge that the state allows. LOAD carries the column's load, is left open in every run and is
+an inout pin with no timing in Liberty (see the design review table, DR-6).
+
+The bit (gsb_pufcell_1) gets RWL_N's capacitance and LBL's capacitance with the driver off (RWL_N
+high), both with a stored 1. The reference (gsb_refgen_1) gets its static power. Both are judged by
+the pufread bench, so signoff does not simulate their Liberty figures again; tests/test_liberty.py
+holds each against an AC analysis or an operating point of the same netlist within 10%.
+
+Failures
+--------
+
+Any ngspice error line, a figure that is not printed or not a number, an output that does not end
+within a tenth of the supply of its rail, a search that does not bracket its limit, a missing kit
+Liberty file or header template, or a run that takes over 600 s stops the command with one line and
+exit 2. Nothing is written until every corner has finished.

@@ -1,0 +1,2 @@
+* Test input: mismatch parameters with the PMOS coefficient missing.
+.param sg13g2_lv_nmos_delvto_mm  = 0.0039
