@@ -191,14 +191,6 @@ def ports(netlist, cell):
 # Decks
 
 
-@dataclass(frozen=True)
-class Job:
-    """One ngspice run: its deck and the figures that it must print."""
-    key: tuple
-    deck: str
-    figures: tuple
-
-
 class Bench:
     """Writes the decks of one cell at one corner. Inner nets start from initial conditions,
     so no run spends time on a first clock cycle."""

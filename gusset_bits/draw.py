@@ -183,3 +183,23 @@ def snap_down(value):
 def snap_up(value):
     steps = value / GRID
     return (int(steps) + (0 if abs(steps - int(steps)) < TOLERANCE else 1)) * GRID
+
+
+def contacts_half(rules, pad_height):
+    """Half the height of a pad's contact column."""
+    return pad_height / 2 - rules.get("Cnt.c")
+
+
+def supply_pad(rules, x, y, pad_height, upward):
+    """Metal1 over a pad's contact column, with an end cap on the side away from its rail."""
+    half = rules.get("Cnt.a") / 2
+    rise = contacts_half(rules, pad_height)
+    end = rules.get("M1.c1")
+    if upward:
+        return Box(x - half, y - rise - end, x + half, y + rise)
+    return Box(x - half, y - rise, x + half, y + rise + end)
+
+
+def via_box(rules, x, y):
+    half = rules.get("V1.a") / 2
+    return Box(x - half, y - half, x + half, y + half)

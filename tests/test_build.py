@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from conftest import ROOT, run_cli, signoff_extract
+from conftest import run_cli, signoff_extract, variant_config
 
 
 def build(tmp_path, *args, env=None):
@@ -92,20 +92,7 @@ def test_variants_match_their_schematic(tmp_path):
         names.append(out.split(":")[0])
     code, _, err = build(tmp_path, "--cell", "tap2h")
     assert code == 0, err
-    out = tmp_path / "out"
-    config = tmp_path / "variants.toml"
-    config.write_text(
-        f'include = "{ROOT}/signoff/gusset.limits.toml"\n'
-        "[library]\n"
-        f"cells = {names!r}\n".replace("'", '"') +
-        f'layout = "{out}/gds/{{cell}}.gds"\n'
-        f'schematic = "{out}/cdl/{{cell}}.cdl"\n'
-        'joined = ["VSS"]\n'
-        'tap = "gsb_tap2h"\n'
-        "[[cell]]\n"
-        'name = "gsb_tap2h"\n'
-        f'layout = "{out}/gds/gsb_tap2h.gds"\n'
-        f'schematic = "{ROOT}/cells/gsb_tap2h/gsb_tap2h.cdl"\n')
+    config = variant_config(tmp_path, names)
     code, text = signoff_extract(tmp_path, *names, config=config)
     assert code == 0, text
     for name in names:

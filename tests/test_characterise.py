@@ -1,9 +1,6 @@
-import math
-import os
-
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES
 from gusset_bits import characterise, liberty
 from gusset_bits.characterise import CharacteriseError
 

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import ROOT, run_cli, signoff_extract
+from conftest import ROOT, run_cli, signoff_extract, variant_config
 from gusset_bits import cells, spice
 
 HAND_WRITTEN = (ROOT / "cells" / "gsb_refgen_1" / "gsb_refgen_1.cdl").read_text()
@@ -113,26 +113,7 @@ def test_variants_match_and_replica_copies_the_bit(tmp_path):
     for cell in ("refgen", "pufcell", "tap2h"):
         code, _, err = build(tmp_path, "--cell", cell)
         assert code == 0, err
-    out = tmp_path / "out"
-    config = tmp_path / "variants.toml"
-    config.write_text(
-        f'include = "{ROOT}/signoff/gusset.limits.toml"\n'
-        "[library]\n"
-        f"cells = {names + ['gsb_pufcell_1']!r}\n".replace("'", '"') +
-        f'layout = "{out}/gds/{{cell}}.gds"\n'
-        f'schematic = "{out}/cdl/{{cell}}.cdl"\n'
-        'joined = ["VSS"]\n'
-        'tap = "gsb_tap2h"\n'
-        "[[cell]]\n"
-        'name = "gsb_refgen_1"\n'
-        f'schematic = "{ROOT}/cells/gsb_refgen_1/gsb_refgen_1.cdl"\n'
-        "[[cell]]\n"
-        'name = "gsb_pufcell_1"\n'
-        f'schematic = "{ROOT}/cells/gsb_pufcell_1/gsb_pufcell_1.cdl"\n'
-        "[[cell]]\n"
-        'name = "gsb_tap2h"\n'
-        f'layout = "{out}/gds/gsb_tap2h.gds"\n'
-        f'schematic = "{ROOT}/cells/gsb_tap2h/gsb_tap2h.cdl"\n')
+    config = variant_config(tmp_path, names, library_cells=("gsb_refgen_1", "gsb_pufcell_1"))
     code, text = signoff_extract(tmp_path, *names, "gsb_pufcell_1", config=config)
     assert code == 0, text
     extracted = tmp_path / "build" / "extracted"

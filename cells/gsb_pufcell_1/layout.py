@@ -7,7 +7,8 @@ exchanged, into the upper half, so that both nodes get the same wiring.
 """
 from dataclasses import dataclass
 
-from gusset_bits.draw import TOLERANCE, Box, DrawError, pad_size, snap_up, strip, strip_pitch
+from gusset_bits.draw import (TOLERANCE, Box, DrawError, contacts_half, pad_size, snap_up, strip,
+                              strip_pitch, supply_pad, via_box)
 from gusset_bits.template import draw_frame, draw_psd_bands
 
 
@@ -75,11 +76,6 @@ def plan(rules, params):
                 gate_contact_y=gate_contact_y, q_route_y=q_route_y, word_line_y=word_line_y)
 
 
-def contacts_half(rules, pad_height):
-    """Half the height of a pad's contact column."""
-    return pad_height / 2 - rules.get("Cnt.c")
-
-
 class Halves:
     """Draws a lower-half box in either half: the upper half is the lower one flipped about
     the middle rail (mirror) or turned by 180 degrees about the cell centre (turn)."""
@@ -125,21 +121,6 @@ def via_pad(rules, x, y, pad_height, x_to=None, length=False, toward=None):
         else:
             box = Box(box.left - grow, box.bottom, box.right, box.top)
     return box
-
-
-def supply_pad(rules, x, y, pad_height, upward):
-    """Metal1 over a pad's contact column, with an end cap on the side away from its rail."""
-    half = rules.get("Cnt.a") / 2
-    rise = contacts_half(rules, pad_height)
-    end = rules.get("M1.c1")
-    if upward:
-        return Box(x - half, y - rise - end, x + half, y + rise)
-    return Box(x - half, y - rise, x + half, y + rise + end)
-
-
-def via_box(rules, x, y):
-    half = rules.get("V1.a") / 2
-    return Box(x - half, y - half, x + half, y + half)
 
 
 def wire(rules, x0, y0, x1, y1, width_rule="M1.a", end_rule="M1.c1"):

@@ -11,7 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gusset_bits import spice
-from gusset_bits.draw import TOLERANCE, Box, DrawError, pad_size, snap_up, strip, strip_pitch
+from gusset_bits.draw import (TOLERANCE, Box, DrawError, contacts_half, pad_size, snap_up, strip,
+                              strip_pitch, supply_pad, via_box)
 from gusset_bits.template import draw_frame, draw_psd_bands
 
 CELL = "gsb_refgen_1"
@@ -77,11 +78,6 @@ def lower_pmos_y(rules, finger):
             or y - pad_height / 2 < rules.get("template.nwell_bottom") + rules.get("NW.c") - TOLERANCE):
         raise DrawError(f"a PMOS finger of {finger} um does not fit in a PMOS band")
     return y
-
-
-def contacts_half(rules, pad_height):
-    """Half the height of a pad's contact column."""
-    return pad_height / 2 - rules.get("Cnt.c")
 
 
 def gate_contact_rise(rules):
@@ -164,16 +160,6 @@ def contact_pad(rules, x, y):
     return Box(x - half, y - end, x + half, y + end)
 
 
-def supply_pad(rules, x, y, pad_height, upward):
-    """Metal1 over a pad's contact column, with an end cap on the side away from its rail."""
-    half = rules.get("Cnt.a") / 2
-    rise = contacts_half(rules, pad_height)
-    end = rules.get("M1.c1")
-    if upward:
-        return Box(x - half, y - rise - end, x + half, y + rise)
-    return Box(x - half, y - rise, x + half, y + rise + end)
-
-
 def via_cover(rules, x, y, rise):
     """Metal1 under a Via1, end caps along x."""
     end = rules.get("V1.a") / 2 + rules.get("V1.c1")
@@ -189,11 +175,6 @@ def via_pad(rules, x, y, pad_height, toward):
     if toward > x:
         return Box(box.left, box.bottom, box.right + grow, box.top)
     return Box(box.left - grow, box.bottom, box.right, box.top)
-
-
-def via_box(rules, x, y):
-    half = rules.get("V1.a") / 2
-    return Box(x - half, y - half, x + half, y + half)
 
 
 def wire(rules, x0, y0, x1, y1, width_rule="M1.a", end_rule=None):

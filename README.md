@@ -10,12 +10,16 @@ script from one rule table, rules/sg13g2.csv, with no PCell and no kit cell.
     make lib
     make test
 
-`make lib` builds every cell that exists and its views under build/. `make test` runs the rules check,
-the tests and then `signoff run signoff/gusset.toml`, and fails unless the rules check passes and the
-verdict is SIGNOFF PASS or SIGNOFF OPEN. Each
-target first makes .venv from $PYTHON_EXE (a Python with the klayout module) with
---system-site-packages and installs the package with its test extras. CI runs `bash .ci/run`, which
-checks the machine's tools, runs `make test` and prints the verdict and signoff/pending.
+`make lib` builds every cell that exists, its LEF and its extracted netlist (`signoff extract`), then
+characterises the cells at the three corners of the specification and writes the Verilog specify
+includes, all under build/. `make test` runs the rules check, the tests and then
+`signoff run signoff/gusset.toml`, and fails unless the rules check passes and the verdict is SIGNOFF
+PASS or SIGNOFF OPEN. Each target first makes .venv from $PYTHON_EXE (a Python with the klayout module)
+with --system-site-packages and installs the package with its dependency, liberty-parser, and its test
+extras. CI runs `bash .ci/run`, which checks the machine's tools, runs `make lib` and `make test` and
+prints the verdict and signoff/pending. After a change to a layout or a circuit, `make views` copies the
+rebuilt LEF, Liberty and specify includes over the committed ones, which signoff's rebuilt check holds
+to the rebuilt views.
 
 The project needs these tools of the machine:
 
@@ -25,6 +29,7 @@ The project needs these tools of the machine:
 | KLayout's Python module, in $PYTHON_EXE | drawing the cells and reading layouts |
 | $PDK_ROOT/ihp-sg13g2 | layer table, device limits, the kit's cells and DRC deck for the rules check, and the decks that signoff runs |
 | Magic and Netgen | run by signoff for LVS and extraction |
+| ngspice | characterisation and the tests' second simulations; signoff runs it for its own checks |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The library ends SIGNOFF OPEN while
 signoff/pending lists unmet items, and it lists every cell, row and fault of the plan not built yet.
@@ -34,18 +39,46 @@ signoff/pending lists unmet items, and it lists every cell, row and fault of the
 | cell | what it is | ports | size (um) | area (um2) |
 | --- | --- | --- | --- | --- |
 | gsb_pufcell_1 | PUF bit: cross-coupled pair read through a PMOS transfer gate onto LBL, a dummy PMOS on QB | RWL_N LBL VDD VSS | 2.88 x 7.56 | 21.77 |
+| gsb_pufsa_1 | sense latch: a StrongARM stage with a PMOS input pair, a NOR SR latch holding Q while CLK is low, and the column's bit-line load on its own pin LOAD | BL BLB CLK LOAD Q VDD VSS | 7.20 x 7.56 | 54.43 |
 | gsb_refgen_1 | read reference: the bit's pull-up path with both PMOS on, against a load NMOS 1.5 times the bit line's load, with a reservoir PMOS capacitor on VREF | VREF VDD VSS | 4.80 x 7.56 | 36.29 |
 | gsb_tap2h | n-tap to VDD under the middle rail, substrate taps to VSS under both outer rails | VDD VSS | 0.96 x 7.56 | 7.26 |
 
 For comparison, the kit's sg13g2_dfrbpq_1 takes 48.99 um2, so one bit with its share of a tap every
-38.4 um is under half a flip-flop. The areas are signoff's figures, from the run recorded below for
-gsb_pufcell_1 and gsb_tap2h, and from a run of drc, abutment, lvs, pex, lef and original for gsb_refgen_1.
+38.4 um is under half a flip-flop. The areas are signoff's figures from the CI runs recorded below.
 
 gsb_pufcell_1 holds one finger of each device in each half, so each device straddles the middle rail.
 The QB side is the mirror image of the Q side on the device layers. Its devices are sg13_lv_nmos and
 sg13_lv_pmos of 0.3/0.13 um in two fingers of 0.15 um. The dummy PMOS on QB has its gate at VDD and its
 source at VSS, so that it leaks as the transfer gate does towards the low bit line. LBL is a Metal2 pin at
 x = 0.24 um, RWL_N a Metal1 pin in the lower half.
+
+gsb_pufsa_1 compares the bit line BL with the reference BLB when CLK rises and holds the result on
+Q until the next rising edge; Q is 1 when BL lay above BLB. Its input pair is PMOS, since in use both
+inputs sit well below the middle of the supply (a stored 0 near 0 V, VREF near 0.4 V, a stored 1 near
+0.77 V at typ). Each input device is 3.0/0.2 um, which the kit's mismatch parameters put at 4.0 mV of
+threshold-difference sigma, against a Pelgrom estimate of 16.0 mV for the bit (doc/read_path.rst). The
+lower half holds the StrongARM core, whose two sides are mirror images on the device layers about
+x = 3.75 um, with the load to its left. The upper half holds the tail, the clock inverter, the NOR latch
+and the output inverter. All pins are on Metal2: LOAD at x = 0.24 um and BL at 0.72 um in the lower half,
+BLB at 6.48 um in the lower half, CLK at 0.24 um and Q at 6.48 um in the upper half. The column joins
+LOAD to BL. The load sits on its own pin because it draws DC current while the bit line is high, and
+signoff's charge-over-swing capacitance of such a pin cannot agree with any Liberty value (the design
+review table, DR-6).
+
+| at typ, 97 ps input slew, 23.4 fF | gsb_pufsa_1 | sg13g2_dfrbpq_1 |
+| --- | --- | --- |
+| area (um2) | 54.43 | 48.99 |
+| CLK to Q, Q rising (ns) | 0.352 | 0.260 |
+| CLK to Q, Q falling (ns) | 0.450 | 0.247 |
+| internal energy of a CLK rise that switches Q, rising / falling (fJ) | 33.1 / 33.8 | 25.1 / 26.1 |
+| leakage, mean of the listed states (pW) | 583 | 511 |
+| CLK capacitance (fF) | 3.16 | 2.77 |
+
+Both columns come from the typical Liberty files, ours (lib/) and the kit's. The latch's falling Q is the
+slower edge because it passes two NOR gates in turn. Liberty judges the latch at full swing, as signoff
+checks it. At the column's real levels, four latches clocked together on one reference (the pufsense
+bench, below) give a CLK to Q of 0.466 ns at typ, 0.744 ns at slow and 0.304 ns at fast, the slower of
+the two stored values, into 23.4 fF with a 97 ps clock. The block's timing uses these.
 
 gsb_refgen_1 draws its replica of the bit's pull-up path as one strip in the lower PMOS band, with pads
 VREF, X, VDD, X and VREF: two fingers of MPT and two of MP1, each 0.15/0.13 um, on the bit's pads and
@@ -56,6 +89,25 @@ rail. The load ML (0.45/1.0 um) lies under it in the lower NMOS band. VREF is a 
 x = 3.12 um. Both outer rails carry pSD, as the kit's cells do, since a one-site kit cell between two
 cells without it is left with a rail piece under the area of pSD.k.
 
+### Read path
+
+pufread reads a stored 1 and a stored 0 on two columns of eight bits with the latch's load, against
+gsb_refgen_1, with four latches on VREF clocked together. The levels are taken before the clock edge;
+the stored-1 margin is the least difference from the edge until the latches have decided, so it
+includes their kickback on VREF. pufsense reads four columns at once, two storing 1 and two storing 0,
+at their real levels. The rows' figures (margins, CLK to Q) are from `signoff run` in the CI runs
+recorded below, and the levels and VREF's rise from `signoff sim` of both benches on the same commit.
+
+| corner | VBL1 (V) | VREF (V) | margin_high, with kickback (mV) | margin_low (mV) | pufsense CLK to Q (ns) | VREF rise in a read (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 0.773 | 0.411 | 248 | 411 | 0.466 | 139 |
+| slow_1p08V_125C | 0.708 | 0.370 | 235 | 370 | 0.744 | 125 |
+| fast_1p32V_m40C | 0.848 | 0.458 | 263 | 458 | 0.304 | 158 |
+
+Over 200 mismatch samples at typ the smaller margin has a mean of 245 mV and a sigma of 28.3 mV,
+against the specification's 100 mV and 30 mV. A stored 0 leaves its bit line under 10 uV. The reference
+draws 54 uW at typ (23 uW at slow, 104 uW at fast), its static current through the replica and its load.
+
 ## Commands
 
 | command | does |
@@ -63,7 +115,10 @@ cells without it is left with a rail piece under the area of pSD.k.
 | `gusset-bits rules check` | proves every row of rules/sg13g2.csv against the kit's DRC deck (doc/rules_check.rst); `make rules` runs it |
 | `gusset-bits build --cell pufcell --l 0.13 --fingers 2 --style mirrored` | the library cell; other values of --l, --w (device width over all fingers) and --fingers give a variant such as gsb_pufcell_1_l150_f2_m, with the hand-written CDL's sizes replaced |
 | `gusset-bits build --cell refgen --load-ratio 1.5` | the reference; another ratio gives a variant such as gsb_refgen_1_r200 for 2.0, whose CDL is the hand-written one with ML's width, 0.3 um times the ratio, put in |
+| `gusset-bits build --cell pufsa` | the sense latch |
 | `gusset-bits build --cell tap2h` | the tap |
+| `gusset-bits characterise` | Liberty at every corner of the specification, build/lib/gusset_CORNER.lib, from ngspice runs on build/extracted (doc/characterise.rst); `--jobs N` sets the workers, by default the cores this process may use |
+| `gusset-bits views` | each cell's Verilog specify include, build/verilog/CELL_specify.vh, from the typical Liberty |
 | `gusset-bits symmetry` | the mirror-symmetry check of the built bit, after `signoff extract signoff/gusset.toml gsb_pufcell_1` |
 | `gusset-bits milestone` | whether signoff's last report reaches the first release |
 
@@ -81,30 +136,46 @@ and QB exchanged, into the upper half.
 
 ## Measured
 
-The times below are from `bash .ci/run` on fresh clones of main, with an empty HOME, on this machine:
-once on its 8 cores and once held to 2 cores with `taskset -c 0,1`. Both runs ended SIGNOFF OPEN, with
-every unmet item on signoff/pending, and the rules check passed on all 68 rows. The rules check was
-timed once more on its own (`make rules`) in each clone, on the same cores.
+The times below are from `bash .ci/run` on fresh clones of commit f3fc2d7, with an empty HOME, on this
+machine: once held to 2 cores with `taskset -c 0,1` and once to the other 6 cores, side by side. Both
+runs ended SIGNOFF OPEN, with every unmet item on signoff/pending, and the rules check passed on all 68
+rows. `make cells` (build, LEF and extraction) and `make rules` were timed once more on their own in each
+clone, on the same cores, and the characterisation is `make lib` less `make cells`. The commit after
+f3fc2d7 changes tests, documents, the key of the fault's failing item and where three drawing helpers
+live; the rebuilt GDS of every cell is unchanged by it (a KLayout layout comparison).
 
-| step | 8 cores | 2 cores | plan's share on 2 cores |
+| step | 6 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package with its test extras | 14 s | 17 s | 5 min for set-up, tests and rules check |
-| `make lib`: build, LEF, `signoff extract` | 3 s | 3 s | 2 min |
-| `make test`: `make lib` again, rules check, pytest (112 tests), `signoff run` | 114 s | 142 s | |
-| rules check on its own | 37 s | 35 s | |
-| pytest, within `make test` | 55 s | 62 s | |
-| the three steps together | 131 s | 162 s | 60 min for all of CI |
+| set-up: .venv and the package | 25 s | 25 s | 5 min for set-up, tests and rules check |
+| `make cells`: build, LEF, `signoff extract` | 9 s | 8 s | 2 min |
+| characterisation, three corners | 152 s | 411 s | 8 min |
+| rules check | 39 s | 37 s | |
+| pytest (207 tests) | 170 s | 163 s | |
+| `signoff run` | 361 s | 942 s | 12 + 5 + 12 + 5 min for its groups |
+| of which the faults check | 215 s | 570 s | 5 min |
+| all of .ci/run | 756 s | 1586 s | 60 min |
 
-On 2 cores, set-up, pytest and the rules check take 114 s of their 5-minute share. pytest holds one more
-run of the kit's deck, on a copy of the table. The kit's deck runs the main and the extra rules in turn
-for each of the two drawings, and the two drawings side by side, so more cores barely shorten it.
+On 2 cores set-up, pytest and the rules check take 225 s of their 5-minute share. The faults check is
+over its share: its logic check on the patched copy simulates again the pufread bench, which stands in
+for gsb_pufcell_1 and gsb_refgen_1, with its 200 samples. That stands on signoff/pending.
 
-The 2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure), and
-`make symmetry` in the same clone measures 2.923 fF on Q against 2.934 fF on QB, 0.36% apart.
+Cost of the benches, from `signoff sim` on this machine with one core a run (pufsense timed one corner
+at a time, each on one core, including signoff's own start):
+
+| bench | runs | cost a run |
+| --- | --- | --- |
+| pufread | every corner, and 200 mismatch samples at typ | 2.8 s, of which 1.3 s loads the models that signoff names |
+| pufsense | every corner | 10.8 s at typ, 10.8 s at slow, 11.7 s at fast |
+
+The 2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure),
+gsb_pufsa_1 14.78 fF and gsb_refgen_1 4.31 fF.
 
 ## Documents
 
 - doc/rules_check.rst: the rule table and how the rules check proves it.
+- doc/characterise.rst: how the Liberty files are measured.
+- doc/read_path.rst: the column's read path, the sense latch and the reference.
+- study/read_path: the schematic studies that chose the bit-line load and the reservoir on VREF.
 - doc/design_review.rst: each finding of the plan's design review with its case, fix and covering test.
 - study/review2: short simulations of the six cases of the plan's second review.
 - signoff/pending: every unmet item, with its reason.
