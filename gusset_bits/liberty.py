@@ -1,5 +1,4 @@
 """Liberty text from characterisation results, and the Verilog specify lines read back from it."""
-import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -40,8 +39,6 @@ def header(name, corner, rules):
     for key, value in rules.header.items():
         if key == "capacitive_load_unit":
             lines.append(f"  capacitive_load_unit ({value[0]},{value[1]});")
-        elif isinstance(value, str) and not re.fullmatch(r"[A-Za-z_]+", value):
-            lines.append(f"  {key} : {value};")
         else:
             lines.append(f"  {key} : {value};")
     lines += [f"  nom_process : 1;", f"  nom_temperature : {number(corner.temp)};",
