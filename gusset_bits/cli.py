@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import cells, characterise, lef, liberty, milestone, rulecheck, spice, symmetry
+from . import cells, characterise, lef, liberty, milestone, rulecheck, spice, symmetry, trng_loop
 from .draw import DrawError, Drawing
 from .rules import RuleError, load
 
@@ -116,6 +116,19 @@ def release(args):
     return 0 if reached else 1
 
 
+def calibration_loop(args):
+    corners = trng_loop.read(args.steps, args.noise)
+    if args.offset_sigma is not None:
+        offsets = trng_loop.draw_offsets(args.offset_sigma, args.samples, args.seed)
+    elif args.offset_file:
+        offsets = trng_loop.read_offsets(args.offset_file)
+    else:
+        offsets = args.offsets
+    text, passed = trng_loop.report(corners, args.windows, offsets, args.seed)
+    print("\n".join(text))
+    return 0 if passed else 1
+
+
 class Parser(argparse.ArgumentParser):
     """Reports a bad command line in one line, as every other refusal is reported."""
 
@@ -127,6 +140,30 @@ def number(text):
     """A finite number; argparse reports anything else as an invalid number."""
     value = float(text)
     if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def positive(text):
+    """A finite number above zero."""
+    value = number(text)
+    if value <= 0:
+        raise ValueError(text)
+    return value
+
+
+def count(text):
+    """A whole number of at least 1."""
+    value = int(text)
+    if value < 1:
+        raise ValueError(text)
+    return value
+
+
+def seed(text):
+    """A whole number of at least 0, as numpy's generators take."""
+    value = int(text)
+    if value < 0:
         raise ValueError(text)
     return value
 
@@ -174,6 +211,20 @@ def parser():
     first = commands.add_parser("milestone", help="whether signoff's report reaches the first release")
     first.add_argument("--report", default=str(BUILD / "signoff" / "gusset" / "report.json"))
     first.set_defaults(run=release)
+    loop = commands.add_parser("trng-loop", help="the random-bit latch's calibration loop over a step "
+                               "and a noise table, which exits 1 if a check fails or a sample saturates")
+    loop.add_argument("--steps", required=True, metavar="FILE", help="CSV of corner,kind,code,balance_mV")
+    loop.add_argument("--noise", required=True, metavar="FILE", help="CSV of corner,noise_sigma_mV")
+    loop.add_argument("--windows", type=count, nargs="+", required=True, metavar="BITS",
+                      help="window lengths in bits")
+    offsets = loop.add_mutually_exclusive_group(required=True)
+    offsets.add_argument("--offset-sigma", type=positive, metavar="MV",
+                         help="draw the offsets with this sigma in mV")
+    offsets.add_argument("--offset-file", metavar="FILE", help="CSV of offset_mV")
+    offsets.add_argument("--offsets", type=number, nargs="+", metavar="MV", help="offsets in mV")
+    loop.add_argument("--samples", type=count, default=200, help="offsets drawn with --offset-sigma")
+    loop.add_argument("--seed", type=seed, default=1, help="seed of the offsets and the noise")
+    loop.set_defaults(run=calibration_loop)
     return top
 
 
@@ -183,7 +234,7 @@ def main(argv=None):
         return args.run(args)
     except (cells.ParameterError, DrawError, RuleError, spice.SpiceError, lef.LefError,
             symmetry.SymmetryError, milestone.MilestoneError, rulecheck.CheckError,
-            characterise.CharacteriseError) as error:
+            characterise.CharacteriseError, trng_loop.LoopError) as error:
         print(f"gusset-bits: {error}", file=sys.stderr)
         return 2
 

@@ -15,11 +15,11 @@ characterises the cells at the three corners of the specification and writes the
 includes, all under build/. `make test` runs the rules check, the tests and then
 `signoff run signoff/gusset.toml`, and fails unless the rules check passes and the verdict is SIGNOFF
 PASS or SIGNOFF OPEN. Each target first makes .venv from $PYTHON_EXE (a Python with the klayout module)
-with --system-site-packages and installs the package with its dependency, liberty-parser, and its test
-extras. CI runs `bash .ci/run`, which checks the machine's tools, runs `make lib` and `make test` and
-prints the verdict and signoff/pending. After a change to a layout or a circuit, `make views` copies the
-rebuilt LEF, Liberty and specify includes over the committed ones, which signoff's rebuilt check holds
-to the rebuilt views.
+with --system-site-packages and installs the package with its dependencies, liberty-parser and numpy,
+and its test extras. CI runs `bash .ci/run`, which checks the machine's tools, runs `make lib` and
+`make test` and prints the verdict and signoff/pending. After a change to a layout or a circuit,
+`make views` copies the rebuilt LEF, Liberty and specify includes over the committed ones, which
+signoff's rebuilt check holds to the rebuilt views.
 
 The project needs these tools of the machine:
 
@@ -121,6 +121,7 @@ draws 54 uW at typ (23 uW at slow, 104 uW at fast), its static current through t
 | `gusset-bits views` | each cell's Verilog specify include, build/verilog/CELL_specify.vh, from the typical Liberty |
 | `gusset-bits symmetry` | the mirror-symmetry check of the built bit, after `signoff extract signoff/gusset.toml gsb_pufcell_1` |
 | `gusset-bits milestone` | whether signoff's last report reaches the first release |
+| `gusset-bits trng-loop --steps FILE --noise FILE --windows 64 256 1024 --offset-sigma MV --samples 200 --seed 1` | the behavioural model of gsb_trng_1's calibration loop (gusset_bits/trng_loop.py) over a study's step and noise tables. It gives step over noise, overlap and cover at each corner, and the start-up windows, the output bias and the samples that saturated or never balanced at each window length. `--offsets` or `--offset-file` give the offsets instead of drawing them. It exits 1 if a figure misses its limit or a sample saturates, and 2 on an input error |
 
 `build` refuses, with one line and no file written, a finger under 0.15 um (Act.a), a length under
 0.13 um (Gat.a1 and Gat.a2) or over 10 um (the kit's models), a value off the 0.005 um grid, fingers under 1, an unknown cell or
