@@ -140,9 +140,12 @@ Findings of the design review
      - An untrimmed latch has about 7.8 mV of offset sigma against about 0.9 mV of noise, so it is
        biased on almost every die. A range-only row passes a single 23 mV unit.
      - high
-     - gsb_trng_1 and gsb_trngcap_1 are built together, with trng_cover (range over each sample's own
-       offset) and trng_step (step against the noise sigma, every corner).
-     - Step 5, gsb_trng_1 with gsb_trngcap_1 (not built yet). See R2-5 in Table 2.
+     - gsb_trng_1 holds its whole trim, with trng_cover (range over each sample's own offset) and
+       trng_step (step against the noise sigma, every corner). The random-bit study found that
+       gsb_trng_1 needs no companion to meet either row (study/trng/README.md).
+     - benches/trng.py on the schematic, run by signoff as the items trng_cover/schematic and
+       trng_step/schematic, and study/trng. The drawn cell comes with the next step; its rows stand
+       on signoff/pending with the study's predicted values.
    * - DR-12
      - 100 samples cannot show a 32-bit block's read margin
      - Zero misses in 100 samples bound the miss rate of a bit only to 2.95%, so a 32-bit block reads
@@ -278,15 +281,18 @@ run from its run.sh; study/read_path holds the schematic decks that sized the re
      - Routed latch nodes unbalance the random-bit latch beyond its trim.
      - medium
      - gsb_trng_1 holds its whole trim, and no latch node leaves the cell.
-     - The case's arithmetic (10 um at 0.15 fF/um on a 10 fF node moving 0.3 V gives 45 mV) was not
-       checked against the kit. gsb_trng_1 comes with step 5.
+     - The case's arithmetic was not checked against the kit. The study's chosen latch equalizes its
+       nodes at the trip point, so they move 55 mV before regeneration at typ (0.74 V for a latch
+       precharged to VDD), which puts 1 fF of imbalance at about 2 mV. The CDL of gsb_trng_1 holds
+       the whole trim and no latch node is a pin. The drawn cell comes with the next step.
    * - R2-5
      - One minimum MOS capacitor unit moves the latch's balance far more than trng_step allows.
      - high
      - Strength trim, coarse and fine legs inside gsb_trng_1, budgeted by a study before layout.
      - study/review2 case5_trim_unit.sp: one 0.15/0.13 um NMOS unit steps 9.33 mV whole and 3.22 mV
-       from inversion to depletion against a limit of 0.322 mV. The study and gsb_trng_1 come with
-       step 5.
+       from inversion to depletion against a limit of 0.322 mV. study/trng budgets a strength trim of
+       6 coarse and 7 fine bits in footers of the pair, with the largest fine step at most 0.44 of the
+       kT/C sigma at every corner, and benches/trng.py measures it on the schematic.
    * - R2-6
      - A sensing replica of the reference's own devices never crosses the reference.
      - high
@@ -333,7 +339,9 @@ run from its run.sh; study/read_path holds the schematic decks that sized the re
      - medium
      - The fine range overlaps at least 1.5 coarse steps at every corner; the loop sets the coarse
        code once and then tracks with the fine code only.
-     - The random-bit study comes with step 5.
+     - study/trng measures the least fine range over the largest coarse step on the nominal latch and
+       on 10 mismatch samples at each corner, and gusset_bits/trng_loop.py runs the loop over the
+       tables (tests/test_trng_loop.py). The drawn cell's figures come with the next step.
 
 Each finding whose part is not built yet stands on signoff/pending.
 
@@ -386,6 +394,101 @@ so a reviewer read the change before it was built. Table 4 holds the findings.
      - low
      - dont_touch on the four bit lines and VREF in the block flow.
      - Step 5, the block (not built yet); on the pending list.
+
+Review of the random-bit latch
+------------------------------
+
+The random-bit study changes the plan's circuit of gsb_trng_1 (an equalized pair, a strength trim of
+6 coarse and 7 fine bits in two footers, TRIM[12:0]), so a reviewer read the study, the CDL and the
+bench before the cell is drawn, and ran short schematic decks of its own. Table 5 holds the findings;
+the figures in the last column are from study/trng/results.
+
+.. list-table:: Table 5. Findings on the random-bit latch
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T-1
+     - The latch remembers its previous decision. The review found the balance at slow moved by about
+       3 mV after a 2 ns reset, depending on which side had won.
+     - high
+     - The gating NANDs take CLK on the device next to their output, so their inner node stays at VSS
+       through the reset, and inverters separate them from the NOR SR latch, whose held bit loaded
+       them. What remains is the footers' settling, which the reset time must cover: CLK stays low for
+       at least 10 ns.
+     - study/trng memory.csv: the difference between the two histories falls from 2.1 mV after 2 ns to
+       0.095 mV (0.14 sigma) after 10 ns and 0.006 mV after 20 ns at slow. The controller's reset time
+       comes with the block and stands on signoff/pending.
+   * - T-2
+     - The pair draws current while CLK is low, the idle state: the review found 45 uA at typ and 100 uA
+       at fast at an operating point, and study/trng supply.csv gives 34 uA on average over a 2 ns
+       reset at typ.
+     - high
+     - The controller parks CLK high when no bit is wanted, since a resolved pair draws no current.
+       The Liberty file must give both states' leakage.
+     - The block and the cell's Liberty come with the next steps; on signoff/pending.
+   * - T-3
+     - The bench measured fine steps at the centre's coarse code only, where they are smallest. At
+       fast the step grows to 0.52 of the noise at coarse code 63 with the earlier fine unit.
+     - high
+     - The bench measures the fine codes at both ends of every carry at coarse codes 0, 31 and 63, and
+       the fine unit became 0.15/4.2 um with a seventh fine bit.
+     - benches/trng.py on the schematic (`signoff sim ... --schematic`): the largest fine step is 0.446
+       of the noise at fast, at coarse code 63; study/trng steps.csv gives 0.379 at coarse code 31.
+   * - T-4
+     - The fine range was only 1.5 coarse steps at the ends of the coarse code at slow, and the study
+       took the fine range at the centre only.
+     - medium
+     - The seventh fine bit, and the overlap taken as the least fine range at coarse codes 0, 31 and
+       63 over the largest coarse step of the sample.
+     - study/trng overlap.csv, 10 mismatch samples at each corner.
+   * - T-5
+     - The charge is injected while the equalizer is still on. Injected at 130 ps instead of 60 ps it
+       gives a fine step 8% larger.
+     - medium
+     - None. A charge injected before the equalizer opens is partly shared away, and one injected
+       later meets a pair that has begun to regenerate, so any time gives a step at least as large as
+       the one a difference frozen at the opening would need. The time that gives the smallest step,
+       near the clock's midpoint, is the closest to the noise it is compared with.
+     - The review's runs (not kept in the project).
+   * - T-6
+     - trng_cover runs only at typ, and the trim's reach is least at slow.
+     - medium
+     - The coarse legs became 0.15/5 um, which widens the reach by about 20%, and the study runs
+       cover at every corner.
+     - study/trng cover.csv, 200 samples at each corner.
+   * - T-7
+     - The fine trim is one-sided and compressive, and the plan's fine legs were to be long devices on
+       the latch's own footer.
+     - medium
+     - Fine legs of long, narrow devices (0.15/4.2 um) sit on a strong footer below the coarse one,
+       where they act by conduction with steps that fall by about 4 times over the range. On the weak
+       footer the study found them irregular. The loop starts the fine code where the coarse search
+       leaves margin on both sides.
+     - study/trng README, trim tables; gusset_bits/trng_loop.py.
+   * - T-8
+     - Q is undefined before the first clock, and a start under 10 uV takes longer than a 2 ns high time
+       at slow.
+     - medium
+     - The controller discards the first bit after power-up, and the high time covers the resolution
+       time that the study gives for one decision in a million.
+     - study/trng resolution.csv. A bench of Q on the drawn cell comes with the next step; on
+       signoff/pending.
+   * - T-9
+     - Unequal wiring of TA and TB, or of GA and GB, moves the balance, about 2 mV a femtofarad on the
+       latch nodes.
+     - low
+     - The layout draws both sides as mirror images.
+     - The drawn cell comes with the next step.
+   * - T-10
+     - Some of the study's results were stale and the loop's offset file had no writer.
+     - low
+     - All results were made again with the final sizes, and the offsets stage writes the file.
+     - study/trng/Makefile.
 
 Open rows
 ---------

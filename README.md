@@ -108,6 +108,27 @@ Over 200 mismatch samples at typ the smaller margin has a mean of 245 mV and a s
 against the specification's 100 mV and 30 mV. A stored 0 leaves its bit line under 10 uV. The reference
 draws 54 uW at typ (23 uW at slow, 104 uW at fast), its static current through the replica and its load.
 
+### Random-bit latch
+
+gsb_trng_1 is not drawn yet. Its circuit is the hand-written cells/gsb_trng_1/gsb_trng_1.cdl, settled
+by the random-bit study (study/trng/README.md), whose figures are below: a cross-coupled pair whose nodes are shorted at the
+trip point while CLK is low and decide on thermal noise when it rises, with its whole trim inside the
+cell. Six coarse bits TRIM[5:0] move legs between the two sides' weak footers and seven fine bits
+TRIM[12:6] add legs to side A's strong footer; Q is high when TA won and holds while CLK is low
+(ports CLK TRIM[12:0] Q VDD VSS). The study gives these figures on the schematic:
+
+| figure | typ | slow | fast |
+| --- | --- | --- | --- |
+| kT/C noise sigma (mV) | 0.561 | 0.658 | 0.496 |
+| offset sigma over 200 samples (mV) | 7.47 | 6.82 | 8.28 |
+| least cover over 200 samples (at least 1) | 1.84 | 1.65 | 2.64 |
+| largest fine step over the noise sigma (at most 0.5) | 0.180 | 0.094 | 0.446 |
+
+The controller must hold CLK low for at least 10 ns, since the latch remembers its previous decision
+for a few nanoseconds, and high for 5 ns at slow; it parks CLK high between bits, since the pair draws
+about 34 uA at typ while CLK is low. benches/trng.py is the bench that signoff runs for the rows
+trng_cover and trng_step, on the CDL until the cell is drawn.
+
 ## Commands
 
 | command | does |
@@ -177,6 +198,7 @@ gsb_pufsa_1 14.78 fF and gsb_refgen_1 4.31 fF.
 - doc/characterise.rst: how the Liberty files are measured.
 - doc/read_path.rst: the column's read path, the sense latch and the reference.
 - study/read_path: the schematic studies that chose the bit-line load and the reservoir on VREF.
+- study/trng: the random-bit study that chose gsb_trng_1's circuit and trim.
 - doc/design_review.rst: each finding of the plan's design review with its case, fix and covering test.
 - study/review2: short simulations of the six cases of the plan's second review.
 - signoff/pending: every unmet item, with its reason.
