@@ -3,7 +3,6 @@ import argparse
 import csv
 import math
 import os
-import random
 import re
 import shutil
 import statistics
@@ -14,8 +13,10 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent / "benches"))
+import trng as bench  # noqa: E402
+
 RESULTS = HERE / "results"
-BOLTZMANN = 1.380649e-23
 
 CORNERS = {
     "typ_1p20V_25C": ("tt", 1.2, 25),
@@ -99,7 +100,6 @@ def search(label, process, qmax):
     return f"""\
 let lo = {-qmax}
 let hi = {qmax}
-let edge = 0
 repeat {SEARCH_STEPS}
   let mid = (lo + hi) / 2
   alterparam q = $&mid
@@ -178,8 +178,7 @@ echo "capacitance node $&ceff"
 
 def kt_over_c(corner, ceff):
     """Sigma of the differential voltage left by a reset, sqrt(2 kT / C)."""
-    temp = CORNERS[corner][2] + 273.15
-    return math.sqrt(2 * BOLTZMANN * temp / ceff)
+    return bench.kt_over_c(CORNERS[corner][2], ceff)
 
 
 def qmax_for(ceff, volts):
@@ -326,9 +325,6 @@ def main():
 
 
 # The trim of gsb_trng_1, on its hand-written CDL, with the trng bench's own deck and searches
-sys.path.insert(0, str(HERE.parent.parent / "benches"))
-import trng as bench  # noqa: E402
-
 CDL = HERE.parent.parent / "cells/gsb_trng_1/gsb_trng_1.cdl"
 TABLE_STEPS = 16
 
@@ -432,7 +428,7 @@ def noise_job(latch, corner, ceff, tau, devices, seed, part):
              f"BA 0 ta i = {charge} * (v(r) + v(level)) * v(shape)\n"
              f"BB tb 0 i = {charge} * (v(r) + v(level)) * v(shape)\n")
     if devices:
-        psd = 4 * BOLTZMANN * kelvin * GAMMA * ceff / tau
+        psd = 4 * bench.BOLTZMANN * kelvin * GAMMA * ceff / tau
         rms = math.sqrt(psd / (2 * NOISE_SAMPLE))
         extra += (f"INA 0 ta dc 0 trnoise({rms} {NOISE_SAMPLE} 0 0)\n"
                   f"INB 0 tb dc 0 trnoise({rms} {NOISE_SAMPLE} 0 0)\n")
