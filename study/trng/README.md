@@ -43,8 +43,8 @@ Two ways of releasing a pair with the same devices (NMOS 1.0/0.5 um, PMOS 2.0/0.
 In the equalized latch a transmission gate of 2.0/0.13 um devices shorts TA and TB while CLK is low,
 so both sit at the trip point with the inverters conducting. In the precharged latch PMOS devices of
 0.3/0.13 um pull both nodes to VDD while CLK is low and a clocked tail of 2.0/0.13 um releases them.
-A weaker gate of 0.3/0.13 um did not hold the equalized pair at ss, where some samples had latched
-before the release.
+In an earlier run of the compare stage with a gate of 0.3/0.13 um, one typ sample found no balance
+within 200 mV: its pair had latched before the release, so the gate was widened.
 
 | latch | corner | node (fF) | kT/C sigma (mV) | offset sigma (mV) | largest of 200 (mV) | common mode at release, at 10% of VDD apart (V) | tau (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -247,8 +247,8 @@ trng_step/schematic. `signoff sim signoff/gusset.toml trng --schematic` gave:
 | typ, signoff's 200 mismatch samples | least cover 1.59 |
 
 Its balances at coarse code 31 equal the trim stage's to within 1 uV, since both use the same deck and
-searches. A corner run took 1.2 to 1.4 minutes of one core and a mismatch sample about 7 s, most of it
-ngspice's transients; the 200 samples are the larger share. The largest fine step lies at coarse code
+searches. The three corner runs took 494 s of processor time together, about 2.7 minutes each, and a
+mismatch sample about 7 s, most of it ngspice's transients; the 200 samples are the larger share. The largest fine step lies at coarse code
 63 at every corner, so the trim stage's table at coarse code 31 gives the smaller figures above.
 
 ## What was not run
