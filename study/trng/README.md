@@ -55,7 +55,10 @@ within 200 mV: its pair had latched before the release, so the gate was widened.
 | precharged | slow | 12.1 | 0.953 | 8.86 | 23.2 | 1.133, 0.480 | 181 |
 | precharged | fast | 12.3 | 0.725 | 10.63 | 27.5 | 1.388, 0.576 | 66 |
 
-The second noise estimate and the resolution times are below. Over one 4 ns period at typ the
+Resolution is as fast in both: with the fit of compare.csv (t = t0 + tau ln((VDD/2) / v)) and a start
+drawn from the kT/C noise, one decision in a million at slow takes longer than 4.17 ns in the
+equalized core and 3.71 ns in the precharged one, the median 1.54 and 1.33 ns. The second noise
+estimate is below, and the resolution of gsb_trng_1 itself under the trim. Over one 4 ns period at typ the
 equalized core takes 45.4 fJ while it evaluates and 87.0 fJ in the 2 ns of reset, 132 fJ a bit, and
 the precharged core 43.3 and 7.7 fJ, 51 fJ a bit (energy.csv).
 
