@@ -158,28 +158,22 @@ and QB exchanged, into the upper half.
 
 ## Measured
 
-The times below are from `bash .ci/run` on fresh clones of commit f3fc2d7, with an empty HOME, on this
+The times below are from `bash .ci/run` on fresh clones of commit fcd405a, with an empty HOME, on this
 machine: once held to 2 cores with `taskset -c 0,1` and once to the other 6 cores, side by side. Both
 runs ended SIGNOFF OPEN, with every unmet item on signoff/pending, and the rules check passed on all 68
-rows. `make cells` (build, LEF and extraction) and `make rules` were timed once more on their own in each
-clone, on the same cores, and the characterisation is `make lib` less `make cells`. The commit after
-f3fc2d7 changes tests, documents, the key of the fault's failing item and where three drawing helpers
-live; the rebuilt GDS of every cell is unchanged by it (a KLayout layout comparison).
+rows.
 
 | step | 6 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package | 25 s | 25 s | 5 min for set-up, tests and rules check |
-| `make cells`: build, LEF, `signoff extract` | 9 s | 8 s | 2 min |
-| characterisation, three corners | 152 s | 411 s | 8 min |
-| rules check | 39 s | 37 s | |
-| pytest (207 tests) | 170 s | 163 s | |
-| `signoff run` | 361 s | 942 s | 12 + 5 + 12 + 5 min for its groups |
-| of which the faults check | 215 s | 570 s | 5 min |
-| all of .ci/run | 756 s | 1586 s | 60 min |
+| set-up: .venv and the package | 18 s | 18 s | 5 min for set-up, tests and rules check |
+| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 137 s | 399 s | 2 + 8 min |
+| `make test`: rules check, pytest, `signoff run` | 400 s | 657 s | |
+| of which pytest (274 tests) | 195 s | 192 s | |
+| of which signoff's faults check | 20 s | 20 s | 5 min |
+| all of .ci/run | 555 s | 1074 s | 60 min |
 
-On 2 cores set-up, pytest and the rules check take 225 s of their 5-minute share. The faults check is
-over its share: its logic check on the patched copy simulates again the pufread bench, which stands in
-for gsb_pufcell_1 and gsb_refgen_1, with its 200 samples. That stands on signoff/pending.
+signoff does not run the trng bench in CI yet: with no layout of gsb_trng_1, trng_cover and trng_step
+stop at the missing GDS and stand on signoff/pending.
 
 Cost of the benches, from `signoff sim` on this machine with one core a run (pufsense timed one corner
 at a time, each on one core, including signoff's own start):
@@ -188,6 +182,7 @@ at a time, each on one core, including signoff's own start):
 | --- | --- | --- |
 | pufread | every corner, and 200 mismatch samples at typ | 2.8 s, of which 1.3 s loads the models that signoff names |
 | pufsense | every corner | 10.8 s at typ, 10.8 s at slow, 11.7 s at fast |
+| trng, on the CDL | every corner, and 200 mismatch samples at typ | about 2.7 min a corner and 7 s a sample (study/trng/README.md) |
 
 The 2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure),
 gsb_pufsa_1 14.78 fF and gsb_refgen_1 4.31 fF.
