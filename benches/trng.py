@@ -147,8 +147,10 @@ def cover_control(vdd, process):
 
 
 def cover(centre, end, resolution):
-    """Trim reach from the centre code toward zero over the centre's own offset."""
-    return abs(end - centre) / max(abs(centre), resolution)
+    """Trim reach from the centre code toward zero over the centre's own offset. An end that lies
+    on the far side of the centre gives a negative reach, and so a cover below zero."""
+    reach = centre - end if centre > 0 else end - centre
+    return reach / max(abs(centre), resolution)
 
 
 def worst_step(balances):

@@ -52,9 +52,15 @@ def test_cover_at_and_just_under_one():
     assert bench.cover(-0.010, -0.000001, resolution) < 1
 
 
+def test_cover_of_an_end_on_the_wrong_side_is_negative():
+    resolution = 2 * SPAN / 2 ** bench.COVER_STEPS
+    assert bench.cover(0.010, 0.040, resolution) < 0
+    assert bench.cover(-0.010, -0.040, resolution) < 0
+
+
 def test_cover_floors_a_tiny_offset_at_the_resolution():
     resolution = 2 * SPAN / 2 ** bench.COVER_STEPS
-    assert bench.cover(1e-9, 0.030, resolution) == pytest.approx(0.030 / resolution, rel=1e-6)
+    assert bench.cover(1e-9, -0.030, resolution) == pytest.approx(0.030 / resolution, rel=1e-6)
 
 
 @pytest.mark.parametrize("values, step, code", [
