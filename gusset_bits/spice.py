@@ -57,15 +57,18 @@ def _subcircuit(text, cell):
 
 
 def devices(text, cell):
-    """Width and length in um and finger count of each device of the cell's subcircuit, by name."""
+    """Width and length in um, finger count and multiplier of each device of the cell's
+    subcircuit, by name."""
     sizes = {}
     for line, match in _subcircuit(text, cell):
         if match:
             fields = _fields(cell, line, match)
-            if not fields["ng"].isdigit() or int(fields["ng"]) < 1:
-                raise SpiceError(f"{cell}: unreadable finger count ng={fields['ng']}")
+            counts = {key: fields.get(key, "1") for key in ("ng", "m")}
+            for key, value in counts.items():
+                if not value.isdigit() or int(value) < 1:
+                    raise SpiceError(f"{cell}: unreadable count {key}={value}")
             sizes[match.group(1).split()[0]] = {"w": _micron(fields["w"]), "l": _micron(fields["l"]),
-                                                "ng": int(fields["ng"])}
+                                                "ng": int(counts["ng"]), "m": int(counts["m"])}
     if not sizes:
         raise SpiceError(f"{cell}: no sg13_lv device in its subcircuit")
     return sizes

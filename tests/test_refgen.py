@@ -69,7 +69,7 @@ def test_variant_changes_the_load_alone():
     cell = cells.kind("refgen")
     text = spice.variant(HAND_WRITTEN, cell, "gsb_refgen_1_r200", {"load_width": 0.6})
     sizes = spice.devices(text, "gsb_refgen_1_r200")
-    assert sizes["ML"] == {"w": 0.6, "l": 1.0, "ng": 1}
+    assert sizes["ML"] == {"w": 0.6, "l": 1.0, "ng": 1, "m": 1}
     assert {name: size for name, size in sizes.items() if name != "ML"} == {
         name: size for name, size in spice.devices(HAND_WRITTEN, "gsb_refgen_1").items()
         if name != "ML"}
