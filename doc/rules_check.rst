@@ -30,9 +30,11 @@ The rule table
    * - section
      - the section of the kit's layout rules
 
-The table has 49 kit rule rows and 19 template rows. Template rows fix the frame of every cell: the
-site, the rails, the NWell and pSD bands, the tap strips and the distances from a cell's edge. The rows
-Gat.a1, Gat.a2 and Act.a also set the least gate length and finger width that ``build`` accepts.
+The table has 58 kit rule rows and 19 template rows. The kit rule rows run from NWell up to Metal3,
+whose rows V2.a to V2.c1 and M3.a to M3.d serve the trim lines of gsb_trng_1. Template rows fix the
+frame of every cell: the site, the rails, the NWell and pSD bands, the tap strips and the distances from
+a cell's edge. The rows Gat.a1, Gat.a2 and Act.a also set the least gate length and finger width that
+``build`` accepts.
 
 How a row is proved
 -------------------
@@ -79,7 +81,7 @@ in its own row.
 Special cases
 -------------
 
-Three rows cannot be flagged by their rule alone, because a second kit rule covers the same figure.
+Four rows cannot be flagged by their rule alone, because a second kit rule covers the same figure.
 The check asks for exactly both rules at those structures, and the second rule has its own row.
 
 .. list-table:: Table 3. Rows flagged past their value by two rules
@@ -98,6 +100,9 @@ The check asks for exactly both rules at those structures, and the second rule h
    * - V1.c
      - V1.c1
      - The extra rules' V1.c1 tests the 0.01 um enclosure of V1.c as well as its 0.05 um end cap.
+   * - V2.c
+     - V2.c1
+     - V2.c1 tests the 0.005 um enclosure of V2.c as well as its 0.05 um end cap, as V1.c1 does for Via1.
 
 The two latch-up rules measure differently in the deck. LU.a flags every part of a P+ Activ that lies
 more than 20 um from a well tie, so its structure measures to the far edge of the P+ Activ. LU.b flags an
@@ -113,5 +118,6 @@ ratios over routed nets, so neither has a simple structure. Neither is used by a
 Result
 ------
 
-On the CI run recorded in the README, all 68 rows pass and no marker lies outside a slot. The output
-gives one line a row (key, kit rule, side, value, verdict) and a summary line.
+On a run of the check with the kit's deck, all 77 rows pass and no marker lies outside a slot. The CI
+run recorded in the README predates the Via2 and Metal3 rows and covers the 68 rows before them. The
+output gives one line a row (key, kit rule, side, value, verdict) and a summary line.

@@ -2,7 +2,7 @@
 import klayout.db as db
 
 SITE = "GsbSite2H"
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3")
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 

@@ -286,41 +286,41 @@ def metal1_wide_space(pen, d):
     pen.rect("Metal1", 2.4 + d, 3.0, 2.56 + d, 5.0)
 
 
-def via1_width(pen, d):
-    pen.rect("Metal1", 3.0, 3.0, 3.6, 3.6)
-    pen.rect("Metal2", 3.0, 3.0, 3.6, 3.6)
-    pen.rect("Via1", 3.2, 3.2, 3.2 + d, 3.2 + d)
+def via_width(via, lower, upper):
+    """One via of side d between two metal squares."""
+    def draw(pen, d):
+        pen.rect(lower, 3.0, 3.0, 3.6, 3.6)
+        pen.rect(upper, 3.0, 3.0, 3.6, 3.6)
+        pen.rect(via, 3.2, 3.2, 3.2 + d, 3.2 + d)
+    return draw
 
 
-def via1_space(pen, d):
-    pen.rect("Metal1", 3.0, 3.0, 4.0, 3.6)
-    pen.rect("Metal2", 3.0, 3.0, 4.0, 3.6)
-    pen.rect("Via1", 3.2, 3.2, 3.39, 3.39)
-    pen.rect("Via1", 3.39 + d, 3.2, 3.58 + d, 3.39)
+def via_space(via, lower, upper):
+    """Two vias d apart between two metal plates."""
+    def draw(pen, d):
+        pen.rect(lower, 3.0, 3.0, 4.0, 3.6)
+        pen.rect(upper, 3.0, 3.0, 4.0, 3.6)
+        pen.rect(via, 3.2, 3.2, 3.39, 3.39)
+        pen.rect(via, 3.39 + d, 3.2, 3.58 + d, 3.39)
+    return draw
 
 
-def via1_metal1_enclosure(pen, d):
-    pen.rect("Via1", 3.2, 3.2, 3.39, 3.39)
-    pen.rect("Metal1", 3.2 - d, 3.15, 3.44, 3.69)
-    pen.rect("Metal2", 3.0, 3.0, 3.6, 3.6)
+def via_enclosure(via, metal, other):
+    """A via that metal encloses by d on the left and by 0.05 um below and to the right."""
+    def draw(pen, d):
+        pen.rect(via, 3.2, 3.2, 3.39, 3.39)
+        pen.rect(metal, 3.2 - d, 3.15, 3.44, 3.99)
+        pen.rect(other, 3.0, 3.0, 3.6, 3.6)
+    return draw
 
 
-def via1_metal1_endcap(pen, d):
-    pen.rect("Via1", 3.2, 3.2, 3.39, 3.39)
-    pen.rect("Metal1", 3.19, 3.2 - d, 3.4, 3.99)
-    pen.rect("Metal2", 3.0, 3.0, 3.6, 3.6)
-
-
-def via1_metal2_enclosure(pen, d):
-    pen.rect("Via1", 3.2, 3.2, 3.39, 3.39)
-    pen.rect("Metal1", 3.0, 3.0, 3.6, 3.6)
-    pen.rect("Metal2", 3.2 - d, 3.15, 3.44, 3.99)
-
-
-def via1_metal2_endcap(pen, d):
-    pen.rect("Via1", 3.2, 3.2, 3.39, 3.39)
-    pen.rect("Metal1", 3.0, 3.0, 3.6, 3.6)
-    pen.rect("Metal2", 3.195, 3.2 - d, 3.395, 3.99)
+def via_endcap(via, metal, other, side):
+    """A via at the end of a metal line: the enclosure side on both sides, and d at the end."""
+    def draw(pen, d):
+        pen.rect(via, 3.2, 3.2, 3.39, 3.39)
+        pen.rect(metal, 3.2 - side, 3.2 - d, 3.39 + side, 3.99)
+        pen.rect(other, 3.0, 3.0, 3.6, 3.6)
+    return draw
 
 
 def pactiv_to_ntap(pen, d):
@@ -385,15 +385,24 @@ RECIPES = {
     "M1.c1": Recipe(metal1_endcap),
     "M1.d": Recipe(patch("Metal1")),
     "M1.e": Recipe(metal1_wide_space),
-    "V1.a": Recipe(via1_width),
-    "V1.b": Recipe(via1_space),
-    "V1.c": Recipe(via1_metal1_enclosure, also=("V1.c1",)),
-    "V1.c1": Recipe(via1_metal1_endcap),
+    "V1.a": Recipe(via_width("Via1", "Metal1", "Metal2")),
+    "V1.b": Recipe(via_space("Via1", "Metal1", "Metal2")),
+    "V1.c": Recipe(via_enclosure("Via1", "Metal1", "Metal2"), also=("V1.c1",)),
+    "V1.c1": Recipe(via_endcap("Via1", "Metal1", "Metal2", side=0.01)),
     "M2.a": Recipe(line("Metal2")),
     "M2.b": Recipe(pair("Metal2", 0.2, 0.8)),
-    "M2.c": Recipe(via1_metal2_enclosure),
-    "M2.c1": Recipe(via1_metal2_endcap),
+    "M2.c": Recipe(via_enclosure("Via1", "Metal2", "Metal1")),
+    "M2.c1": Recipe(via_endcap("Via1", "Metal2", "Metal1", side=0.005)),
     "M2.d": Recipe(patch("Metal2")),
+    "V2.a": Recipe(via_width("Via2", "Metal2", "Metal3")),
+    "V2.b": Recipe(via_space("Via2", "Metal2", "Metal3")),
+    "V2.c": Recipe(via_enclosure("Via2", "Metal2", "Metal3"), also=("V2.c1",)),
+    "V2.c1": Recipe(via_endcap("Via2", "Metal2", "Metal3", side=0.005)),
+    "M3.a": Recipe(line("Metal3")),
+    "M3.b": Recipe(pair("Metal3", 0.2, 0.8)),
+    "M3.c": Recipe(via_enclosure("Via2", "Metal3", "Metal2")),
+    "M3.c1": Recipe(via_endcap("Via2", "Metal3", "Metal2", side=0.005)),
+    "M3.d": Recipe(patch("Metal3")),
     "LU.a": Recipe(pactiv_to_ntap, latchup=True),
     "LU.b": Recipe(nactiv_to_ptap, latchup=True),
 }

@@ -45,6 +45,24 @@ def test_pins_follow_the_subcircuit_and_rest_is_obstruction():
     assert "LAYER Metal2 ;" in obstruction and "RECT 0.14 4 0.34 6 ;" in obstruction
 
 
+def test_metal3_shape_is_obstruction():
+    sheet = drawing()
+    sheet.rect("Metal3", 0.0, 3.0, 0.96, 3.2)
+    obstruction = write(sheet).split("  OBS")[1]
+    metal3 = obstruction.split("    LAYER Metal3 ;")[1]
+    assert metal3.splitlines()[1] == "      RECT 0 3 0.96 3.2 ;"
+    assert obstruction.index("LAYER Metal2 ;") < obstruction.index("LAYER Metal3 ;")
+
+
+def test_metal3_pin_is_in_its_port():
+    sheet = drawing(labels=("Y",))
+    sheet.pin("Metal3", "A", Box(0.0, 3.0, 0.96, 3.2))
+    text = write(sheet)
+    pin_a = text.split("  PIN A")[1].split("  END A")[0]
+    assert "LAYER Metal3 ;" in pin_a and "RECT 0 3 0.96 3.2 ;" in pin_a
+    assert "LAYER Metal3 ;" not in text.split("  OBS")[1]
+
+
 def test_unlabelled_port_fails():
     with pytest.raises(LefError, match="no labelled pin for A"):
         write(drawing(labels=("Y",)))

@@ -135,6 +135,14 @@ def test_rule_without_a_structure_fails():
     assert "no structure is drawn" in result["M1.zz"].detail
 
 
+def test_every_kit_rule_row_has_a_structure():
+    table = rules.load()
+    kit_rows = {row.rule for row in table if row.kind != "template"}
+    assert sorted(kit_rows - set(rulecheck.RECIPES)) == []
+    companions = {rule for recipe in rulecheck.RECIPES.values() for rule in recipe.also}
+    assert sorted(companions - kit_rows) == []
+
+
 def test_template_row_passes_clean_and_fails_flagged():
     placed = structures(row("template.rail_width", rule="M1.a", kind="template", value=0.44))
     assert not placed["template.rail_width"].past
@@ -214,6 +222,10 @@ def test_deck_passes_maximum_rule(deck_run):
 
 def test_deck_passes_same_net_rule(deck_run):
     assert deck_run[3]["NW.b"].split()[4] == "pass", deck_run[1]
+
+
+def test_deck_passes_via2_enclosure_with_its_endcap_rule(deck_run):
+    assert deck_run[3]["V2.c"].split()[4:] == ["pass", "with", "V2.c1"], deck_run[1]
 
 
 def test_deck_passes_template_row(deck_run):
