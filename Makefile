@@ -8,8 +8,8 @@ PYTHON := $(VENV)/bin/python
 # Run the package from this tree, not from the installed entry point, so that a fault patch
 # applied to a copy of the project takes effect there.
 GUSSET := $(PYTHON) -m gusset_bits
-CELLS := pufcell pufsa refgen tap2h
-BUILT := gsb_pufcell_1 gsb_pufsa_1 gsb_refgen_1 gsb_tap2h
+CELLS := pufcell pufsa refgen tap2h trng
+BUILT := gsb_pufcell_1 gsb_pufsa_1 gsb_refgen_1 gsb_tap2h gsb_trng_1
 
 # What the layouts and the extracted netlists are made from
 SOURCES := $(wildcard gusset_bits/*.py cells/*/layout.py cells/*/*.cdl) rules/sg13g2.csv \

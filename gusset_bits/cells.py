@@ -49,6 +49,7 @@ KINDS = {
     "refgen": CellKind("refgen", "gsb_refgen_1", defaults={"load_ratio": 1.5}, load="ML"),
     "tap2h": CellKind("tap2h", "gsb_tap2h"),
     "pufsa": CellKind("pufsa", "gsb_pufsa_1"),
+    "trng": CellKind("trng", "gsb_trng_1"),
 }
 
 

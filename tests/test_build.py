@@ -28,6 +28,7 @@ def written(tmp_path):
     (["--cell", "nokit"], "unknown cell 'nokit'"),
     (["--cell", "pufcell", "--style", "interleaved"], "unknown style 'interleaved'"),
     (["--cell", "tap2h", "--l", "0.15"], "takes no parameters"),
+    (["--cell", "trng", "--fingers", "1"], "takes no parameters"),
 ])
 def test_refused_input_gives_one_line_and_writes_nothing(tmp_path, args, message):
     code, out, err = build(tmp_path, *args)
