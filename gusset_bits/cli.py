@@ -41,7 +41,8 @@ def build(args):
 def mirror(args):
     gds = Path(args.gds or BUILD / "gds" / f"{args.cell}.gds")
     netlist = Path(args.netlist or BUILD / "extracted" / f"{args.cell}.spice")
-    result = symmetry.check(gds, netlist, args.cell)
+    rules = load(args.rules) if args.rules else load()
+    result = symmetry.check(gds, netlist, args.cell, rules)
     print("\n".join(result.lines()))
     return 0 if result.passed else 1
 
@@ -182,10 +183,13 @@ def parser():
     make.add_argument("--rules", help="rule table (default rules/sg13g2.csv)")
     make.add_argument("--out", default=str(BUILD), help="build folder")
     make.set_defaults(run=build)
-    check = commands.add_parser("symmetry", help="mirror-symmetry check of a built PUF bit")
-    check.add_argument("--cell", default="gsb_pufcell_1")
+    check = commands.add_parser("symmetry", help="mirror-symmetry check of a built PUF bit or "
+                                "random-bit latch")
+    check.add_argument("--cell", default="gsb_pufcell_1", help="gsb_pufcell_1 or gsb_trng_1")
     check.add_argument("--gds", help="default build/gds/CELL.gds")
     check.add_argument("--netlist", help="default build/extracted/CELL.spice, from signoff extract")
+    check.add_argument("--rules", help="rule table the cell was built with, which places the "
+                       "random-bit latch's window (default rules/sg13g2.csv)")
     check.set_defaults(run=mirror)
     table = commands.add_parser("rules", help="the rule table")
     table_commands = table.add_subparsers(dest="action", required=True)

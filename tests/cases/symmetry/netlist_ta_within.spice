@@ -1,0 +1,13 @@
+* TA's wiring 2.04% above TB's, 1.9992% apart against the larger, just inside the limit
+* GA and GB, DA and DB equal
+.subckt gsb_trng_1 CLK Q VDD VSS
+X0 ta tb ga VSS sg13_lv_nmos w=1u l=0.5u
+X1 tb ta gb VSS sg13_lv_nmos w=1u l=0.5u
+Cw0 ta VSS 0.6204e-15
+Cw1 ta VDD 0.4e-15
+Cw2 tb VSS 1.0e-15
+Cw3 ga VSS 2.0e-15
+Cw4 gb VSS 2.0e-15
+Cw5 da VSS 0.5e-15
+Cw6 db VSS 0.5e-15
+.ends gsb_trng_1
