@@ -2,7 +2,8 @@
 
 Each job is one ngspice run in its own folder, with one thread, and a pool of workers runs the
 jobs of all corners. A clocked arc takes one run a slew (the loads in a loop), a setup or hold
-time one run a grid point (a bisection inside the run), a capacitance or leakage state one run.
+time one run a grid point (a bisection inside the run), a capacitance or leakage state one run
+(a plan with long runs measures all its pins' capacitances in one).
 Tables start on the kit's index grids and gain a midpoint wherever a simulation there lies more
 than 5% from the linear interpolation between its neighbours.
 """
@@ -149,6 +150,15 @@ class CellPlan:
     memory: dict = field(default_factory=dict)       # inner net -> level while the cell holds 1
     evaluated: dict = field(default_factory=dict)    # the same, in addition while CLK is high
     next_state: str = ""
+    random: bool = False       # the output is a random bit, which the arcs' states only force
+    decision: float = 0.0      # ns that the cell takes to decide after the clock edge
+    # ns that inner nets keep moving after an input edge. A pin's charge is then taken over its
+    # whole window, and energies subtract the leakage runs' current, not the current at a
+    # window's end, which is still the settling's.
+    settling: float = 0.0
+    # Its runs are long: identical parallel devices are joined, the capacitance runs share one
+    # transient, and time steps grow to largest_step and QUIET_STEP.
+    long_runs: bool = False
 
     @property
     def measured_pins(self):
@@ -171,7 +181,57 @@ PUFCELL = CellPlan(
     three_state={"LBL": {"RWL_N": 1}}, memory={"q": 1, "qb": 0})
 REFGEN = CellPlan(name="gsb_refgen_1", output="VREF")
 TAP = CellPlan(name="gsb_tap2h")
-PLANS = {plan.name: plan for plan in (PUFCELL, PUFSA, REFGEN, TAP)}
+# TRIM all 0 leaves the latch's balance toward TA high, so every decision gives Q = 1, and TRIM
+# all 1 gives Q = 0 (the random-bit study's trim tables). The rest state is the parked one.
+TRIM = tuple(f"TRIM[{bit}]" for bit in range(13))
+TRNG = CellPlan(
+    name="gsb_trng_1", inputs=("CLK", *TRIM), output="Q", clock="CLK",
+    arcs=(ClockedArc(dict.fromkeys(TRIM, 0), 1), ClockedArc(dict.fromkeys(TRIM, 1), 0)),
+    rest={"CLK": 1, **dict.fromkeys(TRIM, 0), "Q": 1}, memory={"qi": 1, "qn": 0},
+    evaluated={"ta": 1, "tb": 0}, random=True, decision=0.6, settling=3.0, long_runs=True)
+PLANS = {plan.name: plan for plan in (PUFCELL, PUFSA, REFGEN, TAP, TRNG)}
+
+
+# Devices that the kit's models scale by m exactly
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def joined(text, cell):
+    """The netlist with the cell's identical devices in parallel joined into one each, whose m
+    is the sum of theirs; every other line as it was. A device joins another only when its
+    nets, model and every parameter but m are the same, so the circuit does not change."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, groups = [], {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        fields = [word for word in words[1:] if "=" not in word]
+        if not (inside and words[0][:1].upper() in "XM" and fields and fields[-1].lower() in KIT_DEVICES):
+            out.append(line)
+            continue
+        settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            count = float(settings.pop("m", "1"))
+        except ValueError:
+            raise CharacteriseError(f"{cell}: unreadable m in {line.strip()!r}") from None
+        key = (*fields, *sorted(settings.items()))
+        if key in groups:
+            groups[key][1] += count
+        else:
+            groups[key] = [len(out), count, words[0], fields, settings]
+            out.append(None)
+    for place, count, name, fields, settings in groups.values():
+        words = [name, *fields, *(f"{key}={value}" for key, value in settings.items()), f"m={count:g}"]
+        out[place] = " ".join(words)
+    return "\n".join(out) + "\n"
 
 
 def ports(netlist, cell):
@@ -202,6 +262,10 @@ class Bench:
         self.rules = rules
         self.ports = ports(netlist, plan.name)
         self.vdd = corner.vdd
+        named = (*plan.inputs, plan.output, *plan.three_state, *plan.open_pins)
+        missing = [pin for pin in named if pin and pin not in self.ports]
+        if missing:
+            raise CharacteriseError(f"{netlist}: {plan.name} has no port {', '.join(missing)}")
 
     def level(self, value):
         return self.vdd if value else 0.0
@@ -222,10 +286,15 @@ class Bench:
 
     @staticmethod
     def node(port):
-        return port.lower()
+        """The deck's net of a port. A bus bit's brackets would read as an index in ngspice's
+        vectors, so every character other than a letter, digit or underscore becomes one."""
+        return re.sub(r"\W", "_", port.lower())
+
+    def source(self, pin):
+        return f"V{self.node(pin)}"
 
     def hold(self, pin, value):
-        return f"V{pin} {self.node(pin)} 0 {self.level(value)}"
+        return f"{self.source(pin)} {self.node(pin)} 0 {self.level(value)}"
 
     def initial(self, stored, card=".ic", clock_high=False):
         levels = self.plan.stored(stored, clock_high)
@@ -243,7 +312,8 @@ class Bench:
 
     def edge(self, pin, start, ramp, rising):
         low, high = (0.0, self.vdd) if rising else (self.vdd, 0.0)
-        return f"V{pin} {self.node(pin)} 0 pwl(0 {low} {start:.6g}n {low} {start + ramp:.6g}n {high})"
+        return (f"{self.source(pin)} {self.node(pin)} 0 "
+                f"pwl(0 {low} {start:.6g}n {low} {start + ramp:.6g}n {high})")
 
     # Clocked arcs: one run a slew, the loads in a loop
     def clocked(self, arc, slew, loads):
@@ -251,7 +321,7 @@ class Bench:
         clock, out = plan.clock, plan.output
         ramp = self.ramp(slew)
         start = 0.1
-        stops = [start + ramp + settle_time(self.corner, load) for load in loads]
+        stops = [start + ramp + settle_time(self.corner, load, plan.decision) for load in loads]
         lines = self.head(f"{plan.name} {clock} to {out}, slew {slew} ns")
         lines += [self.hold(pin, value) for pin, value in arc.state.items()]
         lines.append(self.edge(clock, start, ramp, rising=True))
@@ -263,8 +333,9 @@ class Bench:
         half = self.rules.middle * self.vdd
         body = []
         for index, (load, stop) in enumerate(zip(loads, stops)):
+            largest = f" 0 {largest_step(load)}p" if plan.long_runs else ""
             body += [f"alter cload c={load}p",
-                     f"tran {time_step(load)}p {stop:.6g}n",
+                     f"tran {time_step(load)}p {stop:.6g}n{largest}",
                      "let delay = -1", "let slew = -1",
                      f"meas tran delay trig v({self.node(clock)}) val={half} rise=1 "
                      f"targ v({self.node(out)}) val={half} {sense}=1",
@@ -303,8 +374,8 @@ class Bench:
                 first, second, shift = other, wanted, "- offset"
             else:
                 first, second, shift = wanted, other, "+ offset"
-            lines.append(f"V{pin} {self.node(pin)} 0 pwl(0 {first} {{{before:.6g} {shift}}} {first} "
-                         f"{{{after:.6g} {shift}}} {second})")
+            lines.append(f"{self.source(pin)} {self.node(pin)} 0 pwl(0 {first} {{{before:.6g} {shift}}} "
+                         f"{first} {{{after:.6g} {shift}}} {second})")
         lines.append(self.edge(clock, start, clock_ramp, rising=True))
         lines.append(f"CLOAD {self.node(out)} 0 {self.rules.loads[0]}p")
         lines += self.initial(1 - arc.output_value)
@@ -342,32 +413,54 @@ class Bench:
         lines += self.control(body)
         return "\n".join(lines) + "\n", ("nominal", "nominal_good", "low_good", "offset")
 
-    # Pin capacitance and passive energy: the pin rises and falls once
-    def capacitance(self, pin, slew):
+    # Pin capacitance and passive energy: each pin moves to the other rail and back, in turn
+    def capacitance(self, pins, slew):
+        """One run in which each of pins in turn rises and falls once, while every other pin is
+        at rest. In the shared run of a plan with long_runs a pin starts from its rest level, so
+        that every later pin sees the rest state; otherwise it starts low. Returns the deck, its
+        figures and, for each pin, {edge: (start, end)}, the window from the start of that edge
+        to the next edge."""
         plan = self.plan
         ramp = self.ramp(slew)
-        settle = settle_time(self.corner, 0.0)
-        rise_at = 0.1
-        fall_at = rise_at + ramp + settle
-        stop = fall_at + ramp + settle
-        lines = self.head(f"{plan.name} {pin} capacitance")
+        settle = settle_time(self.corner, 0.0, plan.decision + plan.settling)
+        lines = self.head(f"{plan.name} {' '.join(pins)} capacitance")
         for other in self.signal_ports():
-            if other not in (pin, plan.output):
+            if other not in (*pins, plan.output):
                 lines.append(self.hold(other, plan.rest.get(other, 0)))
-        lines.append(f"V{pin} {self.node(pin)} 0 pwl(0 0 {rise_at}n 0 {rise_at + ramp:.6g}n {self.vdd} "
-                     f"{fall_at:.6g}n {self.vdd} {fall_at + ramp:.6g}n 0)")
-        lines += self.initial(plan.rest.get("Q", 1))
-        source = f"v{pin.lower()}"
-        body = [f"tran 2p {stop:.6g}n",
-                f"meas tran rise integ i({source}) from={rise_at}n to={rise_at + ramp:.6g}n",
-                f"meas tran fall integ i({source}) from={fall_at:.6g}n to={fall_at + ramp:.6g}n",
-                f"meas tran supply_rise integ i(vvdd) from={rise_at}n to={fall_at:.6g}n",
-                f"meas tran supply_fall integ i(vvdd) from={fall_at:.6g}n to={stop - TAIL:.6g}n",
-                f"meas tran rest_high avg i(vvdd) from={fall_at - 0.1:.6g}n to={fall_at:.6g}n",
-                f"meas tran rest_low avg i(vvdd) from={stop - 0.1:.6g}n to={stop - TAIL:.6g}n",
-                *[f'echo "result {name} = $&{name}"' for name in CAPACITANCE_FIGURES]]
+        body, figures, windows = [], [], []
+        first = 0.1
+        for index, pin in enumerate(pins):
+            rest = plan.rest.get(pin, 0) if plan.long_runs else 0
+            back = first + ramp + settle
+            stop = back + ramp + settle
+            at_rest, away = self.level(rest), self.level(1 - rest)
+            lines.append(f"{self.source(pin)} {self.node(pin)} 0 pwl(0 {at_rest} {first:.6g}n {at_rest} "
+                         f"{first + ramp:.6g}n {away} {back:.6g}n {away} {back + ramp:.6g}n {at_rest})")
+            # Each window ends where the next edge starts; the last one a little before the run ends.
+            edges = [(first, back, back), (back, stop, stop - TAIL)]
+            senses = ("fall", "rise") if rest else ("rise", "fall")
+            window = {}
+            for sense, (at, close, end) in zip(senses, edges):
+                charged = end if plan.settling else at + ramp
+                body += [f"meas tran {sense}{index} integ i({self.source(pin).lower()}) "
+                         f"from={at:.6g}n to={charged:.6g}n",
+                         f"meas tran supply_{sense}{index} integ i(vvdd) from={at:.6g}n to={end:.6g}n"]
+                figures += [f"{sense}{index}", f"supply_{sense}{index}"]
+                if not plan.settling:
+                    settled = "rest_high" if sense == "rise" else "rest_low"
+                    body.append(f"meas tran {settled}{index} avg i(vvdd) "
+                                f"from={close - 0.1:.6g}n to={end:.6g}n")
+                    figures.append(f"{settled}{index}")
+                window[sense] = (at, end)
+            windows.append(window)
+            first = stop
+        lines += self.initial(plan.rest.get("Q", 1),
+                              clock_high=bool(plan.clock and plan.rest.get(plan.clock)))
+        largest = f" 0 {QUIET_STEP}p" if plan.long_runs else ""
+        body = [f"tran 2p {first:.6g}n{largest}", *body,
+                *[f'echo "result {name} = $&{name}"' for name in figures]]
         lines += self.control(body)
-        return "\n".join(lines) + "\n", CAPACITANCE_FIGURES, (rise_at, fall_at, stop - TAIL)
+        return "\n".join(lines) + "\n", tuple(figures), windows
 
     # Leakage: the supply's current once a state has settled from its initial conditions
     def leakage(self, state):
@@ -396,10 +489,13 @@ class Bench:
 LEAKAGE_SETTLE = 2.0
 # Measures end this far (ns) before a run's last time point, which find cannot reach.
 TAIL = 0.01
+# Bounds of largest_step, and the largest time step of a capacitance run with long_runs, ps
+SHORTEST_STEP = 2
+LONGEST_STEP = 20
+QUIET_STEP = 20
 # A search's attempt past the limit leaves the output unswitched, so its delay is not found.
 SEARCH_FAILURES = ("Error: measure  delay  trig(TARG) : out of interval",)
 ARC_FIGURES = ("delay", "slew", "charge", "rest", "final")
-CAPACITANCE_FIGURES = ("rise", "fall", "supply_rise", "supply_fall", "rest_high", "rest_low")
 
 
 def constraint_bounds(data_edge, clock_edge):
@@ -409,16 +505,23 @@ def constraint_bounds(data_edge, clock_edge):
     return -span, span
 
 
-def settle_time(corner, load):
+def settle_time(corner, load, decision=0.0):
     """ns after an edge for the output to settle into a load of load pF, with room for the
-    slow corner."""
+    slow corner; decision is the ns that the cell takes before its output moves."""
     scale = 1.6 if corner.process == "ss" else 1.0
-    return scale * (0.6 + 8.0 * load)
+    return scale * (0.6 + decision + 8.0 * load)
 
 
 def time_step(load):
     """Largest time step in ps: fine for small loads, where the output edge is fast."""
     return 2 if load < 0.01 else 5
+
+
+def largest_step(load):
+    """Largest time step in ps of a clocked run of a plan with long_runs. The output's edge
+    lasts about 4.5 ps a fF at typ; a tenth of it, between the bounds, kept the random-bit
+    latch's delays and slews within 1% of runs with time_step at every corner."""
+    return min(LONGEST_STEP, max(SHORTEST_STEP, round(400 * load)))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -511,6 +614,7 @@ class CellResult:
     constraints: dict = field(default_factory=dict)   # (kind, arc index) -> 3 x 3 rows, ns
     constraint_slews: tuple = ()
     leakage: list = field(default_factory=list)       # (when, pW)
+    standing: list = field(default_factory=list)      # (leakage state, supply current in A)
     slew_at: float = 0.0                              # slew of the capacitance runs
 
 
@@ -520,6 +624,10 @@ def leakage_states(plan):
         if plan.inputs:
             return [({pin: plan.rest[pin] for pin in plan.inputs},)]
         return [({},)]
+    # A random output holds either value in either clock state, whatever the data pins say;
+    # those stay at rest.
+    if plan.random:
+        return [({plan.clock: clock, plan.output: stored},) for clock in (0, 1) for stored in (0, 1)]
     # While CLK is high the latch holds the decision of its rising edge, so a state whose
     # data disagree with the stored value depends on history. An operating point cannot fix
     # that, so such states are left out.
@@ -531,6 +639,28 @@ def leakage_states(plan):
                     continue
                 states.append(({plan.clock: clock, **arc.state, plan.output: stored},))
     return states
+
+
+def capacitance_runs(plan):
+    """The pins of each capacitance run: all in one, or one run a pin."""
+    if plan.long_runs:
+        return [plan.measured_pins]
+    return [(pin,) for pin in plan.measured_pins]
+
+
+def constrained_arcs(plan):
+    """The arcs whose data pins get setup and hold times. A random output's arcs only force its
+    decision, so its data pins have none."""
+    return () if plan.random else plan.arcs
+
+
+def standing_current(result, levels):
+    """The supply current of the leakage run whose state levels meet, in A."""
+    for state, current in result.standing:
+        if all(levels.get(pin) == value for pin, value in state.items()):
+            return current
+    raise CharacteriseError(f"{result.plan.name}: no leakage state has "
+                            f"{when({pin: levels[pin] for pin in sorted(levels)})}")
 
 
 def constraint_value(figures, what):
@@ -577,14 +707,28 @@ class Characterisation:
         self.workers = workers
         self.benches = {}
         self.results = {}
+        simulated = {plan.name: self.joined_netlist(plan, netlists[plan.name]) if plan.long_runs
+                     else netlists[plan.name] for plan in plans}
         for corner in corner_list:
             rules = conventions(corner)
             for plan in plans:
-                bench = Bench(plan, corner, netlists[plan.name], rules)
+                bench = Bench(plan, corner, simulated[plan.name], rules)
                 self.benches[(plan.name, corner.name)] = bench
                 self.results[(plan.name, corner.name)] = CellResult(
                     plan, corner, areas[plan.name], constraint_slews=rules.constraint_slews,
                     slew_at=rules.slews[1])
+
+    def joined_netlist(self, plan, netlist):
+        """A copy of the netlist with its identical parallel devices joined, in the run folder:
+        the trim legs are drawn as separate devices, and each device costs time in every step."""
+        try:
+            text = Path(netlist).read_text()
+        except OSError as error:
+            raise CharacteriseError(f"{netlist}: cannot read the extracted netlist ({error.strerror})") from None
+        path = self.place("netlists", f"{plan.name}.spice")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(joined(text, plan.name))
+        return path
 
     def place(self, *parts):
         return self.folder.joinpath(*[str(part) for part in parts])
@@ -606,16 +750,17 @@ class Characterisation:
     def static_tasks(self, bench):
         plan, corner = bench.plan, bench.corner
         tasks = []
-        for pin in plan.measured_pins:
-            deck, figures, _ = bench.capacitance(pin, bench.rules.slews[1])
-            tasks.append(((plan.name, corner.name, "capacitance", pin), deck, figures,
-                          self.place(corner.name, plan.name, f"capacitance_{pin}")))
+        for pins in capacitance_runs(plan):
+            deck, figures, _ = bench.capacitance(pins, bench.rules.slews[1])
+            folder = f"capacitance_{bench.node(pins[0])}" + ("_all" if len(pins) > 1 else "")
+            tasks.append(((plan.name, corner.name, "capacitance", pins), deck, figures,
+                          self.place(corner.name, plan.name, folder)))
         for index, (state,) in enumerate(leakage_states(plan)):
             deck, figures = bench.leakage(state)
             tasks.append(((plan.name, corner.name, "leakage", index), deck, figures,
                           self.place(corner.name, plan.name, f"leakage_{index}")))
         for kind in ("setup", "hold"):
-            for arc_index, arc in enumerate(plan.arcs):
+            for arc_index, arc in enumerate(constrained_arcs(plan)):
                 for data_index, data_slew in enumerate(bench.rules.constraint_slews):
                     for clock_index, clock_slew in enumerate(bench.rules.constraint_slews):
                         deck, figures = bench.constraint(kind, arc, data_slew, clock_slew)
@@ -629,25 +774,32 @@ class Characterisation:
         for (cell, corner_name), bench in self.benches.items():
             plan, vdd = bench.plan, bench.vdd
             result = self.results[(cell, corner_name)]
-            for pin in plan.measured_pins:
-                figures = values[(cell, corner_name, "capacitance", pin)]
-                rise_at, fall_at, stop = bench.capacitance(pin, result.slew_at)[2]
-                rise = abs(figures["rise"]) / vdd * 1e12
-                fall = abs(figures["fall"]) / vdd * 1e12
-                result.capacitance[pin] = (rise, fall)
-                supply_rise = -(figures["supply_rise"] - figures["rest_high"] * (fall_at - rise_at) * 1e-9)
-                supply_fall = -(figures["supply_fall"] - figures["rest_low"] * (stop - fall_at) * 1e-9)
-                result.passive[pin] = (supply_rise * vdd * 1e12, supply_fall * vdd * 1e12)
             for index, (state,) in enumerate(leakage_states(plan)):
                 figures = values[(cell, corner_name, "leakage", index)]
                 if plan.clock:
                     check_level(figures["final"], state[plan.output], vdd,
                                 f"{cell} at {corner_name}, state {when(state)}")
+                result.standing.append((state, figures["current"]))
                 # A cell with no path between its supplies reads a current of the solver's
                 # noise, either sign; power drawn from VDD is never below zero.
                 result.leakage.append((when(state), max(0.0, -figures["current"] * vdd * 1e12)))
+            for pins in capacitance_runs(plan):
+                figures = values[(cell, corner_name, "capacitance", pins)]
+                windows = bench.capacitance(pins, result.slew_at)[2]
+                for index, pin in enumerate(pins):
+                    rise = abs(figures[f"rise{index}"]) / vdd * 1e12
+                    fall = abs(figures[f"fall{index}"]) / vdd * 1e12
+                    result.capacitance[pin] = (rise, fall)
+                    energies = []
+                    for sense, settled, level in (("rise", "rest_high", 1), ("fall", "rest_low", 0)):
+                        at, end = windows[index][sense]
+                        rest = (standing_current(result, dict(plan.rest, **{pin: level}))
+                                if plan.settling else figures[f"{settled}{index}"])
+                        charge = -(figures[f"supply_{sense}{index}"] - rest * (end - at) * 1e-9)
+                        energies.append(charge * vdd * 1e12)
+                    result.passive[pin] = tuple(energies)
             for kind in ("setup", "hold"):
-                for arc_index, arc in enumerate(plan.arcs):
+                for arc_index, arc in enumerate(constrained_arcs(plan)):
                     rows = []
                     for data_index in range(len(result.constraint_slews)):
                         row = []
@@ -679,7 +831,11 @@ class Characterisation:
             start, stop = windows[index]
             check_level(values[f"final{index}"], arc.output_value, vdd,
                         f"{bench.plan.name} at {bench.corner.name}, {arc.when}, {slew} ns, {load} pF")
-            charge = -(values[f"charge{index}"] - values[f"rest{index}"] * (stop - start) * 1e-9)
+            rest = values[f"rest{index}"]
+            if bench.plan.settling:
+                result = self.results[(bench.plan.name, bench.corner.name)]
+                rest = standing_current(result, {bench.plan.clock: 1, bench.plan.output: arc.output_value})
+            charge = -(values[f"charge{index}"] - rest * (stop - start) * 1e-9)
             energy = charge * vdd * 1e12
             if arc.output_value:
                 energy -= load * vdd * vdd

@@ -1,4 +1,5 @@
 """Liberty text from characterisation results, and the Verilog specify lines read back from it."""
+import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -83,11 +84,13 @@ def cell_lines(result):
             lines += ["    leakage_power () {", f"      value : {number(value)};",
                       f'      when : "{state}";', "    }"]
     lines += pg_pins(4)
-    if plan.clock:
+    if plan.random:
+        lines += random_state(plan)
+    elif plan.clock:
         lines += ["    ff (IQ,IQN) {", f'      clocked_on : "{plan.clock}";',
                   f'      next_state : "{plan.next_state}";', "    }"]
-    for pin in plan.inputs:
-        lines += input_pin(result, pin)
+    for name, bits in pins_and_buses(plan.inputs):
+        lines += bus_lines(result, name, bits) if bits else input_pin(result, name)
     for pin, off in plan.three_state.items():
         lines += three_state_pin(result, pin, off)
     for pin in plan.open_pins:
@@ -99,6 +102,48 @@ def cell_lines(result):
     return lines
 
 
+def random_state(plan):
+    """A state that every rising clock edge makes unknown and that holds otherwise, in the kit's
+    form for a statetable: an internal pin names its node and the output's state_function reads it."""
+    return [f'    statetable ("{plan.clock}", "IQ") {{', '      table : "R : - : X, ~R : - : N";', "    }",
+            "    pin (IQ) {", "      direction : internal;", '      internal_node : "IQ";', "    }"]
+
+
+BIT = re.compile(r"^(\w+)\[(\d+)\]$")
+
+
+def pins_and_buses(pins):
+    """(name, bits) in the order of pins: a plain pin with no bits, a bus with its bits in the
+    order given, at the place of its first bit."""
+    found = {}
+    for pin in pins:
+        match = BIT.match(pin)
+        if match:
+            found.setdefault(match.group(1), []).append(pin)
+        else:
+            found[pin] = None
+    return list(found.items())
+
+
+def bus_lines(result, name, bits):
+    """A bus of input pins, its type inside the cell; each bit keeps its own capacitance. The
+    bits must run without a gap."""
+    indices = [int(BIT.match(bit).group(2)) for bit in bits]
+    high, low = max(indices), min(indices)
+    if sorted(indices) != list(range(low, high + 1)):
+        raise CharacteriseError(f"{result.plan.name}: the bits of {name} are not one run")
+    kind = f"{name}_{high}_{low}"
+    lines = [f"    type ({kind}) {{", "      base_type : array;", "      data_type : bit;",
+             f"      bit_width : {high - low + 1};", f"      bit_from : {high};", f"      bit_to : {low};",
+             "      downto : true;", "    }",
+             f"    bus ({name}) {{", f"      bus_type : {kind};", "      direction : input;",
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    for bit in bits:
+        lines += [f"  {line}" for line in input_pin(result, bit, member=True)]
+    lines.append("    }")
+    return lines
+
+
 def capacitance_lines(result, pin, indent):
     pad = " " * indent
     rise, fall = result.capacitance[pin]
@@ -106,14 +151,17 @@ def capacitance_lines(result, pin, indent):
             f"{pad}rise_capacitance : {number(rise)};", f"{pad}fall_capacitance : {number(fall)};"]
 
 
-def input_pin(result, pin):
+def input_pin(result, pin, member=False):
+    """A pin group; a bus's member takes its direction and supplies from the bus."""
     plan = result.plan
-    lines = [f"    pin ({pin}) {{", '      direction : input;',
-             '      related_power_pin : VDD;', '      related_ground_pin : VSS;']
+    lines = [f"    pin ({pin}) {{"]
+    if not member:
+        lines += ["      direction : input;", "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;"]
     if pin == plan.clock:
         lines.append("      clock : true;")
     lines += capacitance_lines(result, pin, 6)
-    if plan.clock and pin != plan.clock:
+    if plan.clock and pin != plan.clock and not plan.random:
         for kind in ("setup", "hold"):
             lines += ["      timing () {", f'        related_pin : "{plan.clock}";',
                       f"        timing_type : {kind}_rising;"]
@@ -149,7 +197,10 @@ def output_pin(result):
              '      related_power_pin : VDD;', '      related_ground_pin : VSS;']
     if not plan.clock:
         return lines + ["    }"]
-    lines += ['      function : "IQ";', f"      max_capacitance : {number(max(result.arcs[0].loads))};"]
+    state = "state_function" if plan.random else "function"
+    lines += [f'      {state} : "IQ";', f"      max_capacitance : {number(max(result.arcs[0].loads))};"]
+    if plan.random:
+        return lines + random_timing(result) + ["    }"]
     for table_ in result.arcs:
         arc = table_.arc
         sense = "rise" if arc.output_value else "fall"
@@ -170,6 +221,23 @@ def output_pin(result):
         lines.append("      }")
     lines.append("    }")
     return lines
+
+
+def random_timing(result):
+    """One rising-edge arc with both output edges and no condition, since the output takes either
+    value at any state of the data pins; each edge's tables come from the arc that forces it."""
+    clock = result.plan.clock
+    if sorted(table_.arc.output_value for table_ in result.arcs) != [0, 1]:
+        raise CharacteriseError(f"{result.plan.name}: a random output needs one arc of each edge")
+    lines = ["      timing () {", f'        related_pin : "{clock}";',
+             "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+    power = ["      internal_power () {", f'        related_pin : "{clock}";']
+    for table_ in sorted(result.arcs, key=lambda item: -item.arc.output_value):
+        sense = "rise" if table_.arc.output_value else "fall"
+        lines += table(f"cell_{sense}", DELAY_TEMPLATE, table_.slews, table_.loads, table_.rows(0), 8)
+        lines += table(f"{sense}_transition", DELAY_TEMPLATE, table_.slews, table_.loads, table_.rows(1), 8)
+        power += table(f"{sense}_power", POWER_TEMPLATE, table_.slews, table_.loads, table_.rows(2), 8)
+    return lines + ["      }"] + power + ["      }"]
 
 
 def library(name, corner, rules, results):
@@ -213,7 +281,14 @@ def specify(library_group, cell):
         for timing in pin.get_groups("timing"):
             kind = timing["timing_type"]
             related = str(timing["related_pin"]).strip('"')
-            if kind == "rising_edge":
+            if kind == "rising_edge" and "when" not in timing:
+                delays = [values_of(timing.get_groups(sense)[0])[SPECIFY_POINT[0]][SPECIFY_POINT[1]]
+                          if timing.get_groups(sense) else None for sense in ("cell_rise", "cell_fall")]
+                if None in delays:
+                    raise CharacteriseError(f"{cell}: the arc from {related} to {name} without a "
+                                            "condition lacks a rising or a falling edge")
+                lines.append(f"({related} => {name}) = ({number(delays[0])}, {number(delays[1])});")
+            elif kind == "rising_edge":
                 condition = str(timing["sdf_cond"]).strip('"')
                 data = str(timing["when"]).strip('"').split("&")[0].lstrip("!")
                 for sense in ("cell_rise", "cell_fall"):
