@@ -13,8 +13,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent.parent / "benches"))
-import trng as bench  # noqa: E402
+sys.path.insert(0, str(HERE))
+import bisection as bench  # noqa: E402
 
 RESULTS = HERE / "results"
 
@@ -583,13 +583,15 @@ STAGES["samples"] = samples
 SUPPLY_DIP = 0.01
 
 
-def supply(workers):
-    """Item 4: energy and charge of one decision of gsb_trng_1, and its balance under a supply dip."""
-    corner = "typ_1p20V_25C"
-    process, vdd, temp = CORNERS[corner]
+SUPPLY_PERIOD = 4e-9
+
+
+def supply_energy_job(name, netlist):
+    """One 4 ns period at typ and the centre code, with a steady 0.2 uA into TA that starts every
+    decision: the supply charge while CLK is high (evaluate) and while it is low (reset)."""
+    process, vdd, temp = CORNERS["typ_1p20V_25C"]
     head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
-    period = 4e-9
-    codes = {"centre": bench.CENTRE, "low": bench.LOW_END, "high": bench.HIGH_END}
+    period = SUPPLY_PERIOD
     control = bench.set_code(*bench.CENTRE, vdd) + f"""\
 tran 10p {3 * period}
 let isupply = -i(vdd)
@@ -598,10 +600,25 @@ meas tran reset integ isupply from={EDGE + 1.5 * period} to={EDGE + 2 * period}
 meas tran peak max isupply from={EDGE + period} to={EDGE + 2 * period}
 echo "energy cycle $&evaluate $&reset $&peak"
 """
-    text = bench.deck(head, cell_netlist(), vdd, control)
-    text = text.replace(f"VCLK clk 0 pwl(0 0 {EDGE} 0 {EDGE + RISE} {vdd})", clock(vdd, period))
-    text = text.replace("VCHARGE charge 0 0", "VCHARGE charge 0 0\nIKICK 0 xdut.ta dc 0.2u")
-    jobs = [("supply_energy", text)]
+    text = bench.deck(head, netlist, vdd, control)
+    text = replace_once(text, f"VCLK clk 0 pwl(0 0 {EDGE} 0 {EDGE + RISE} {vdd})", clock(vdd, period))
+    text = replace_once(text, "VCHARGE charge 0 0", "VCHARGE charge 0 0\nIKICK 0 xdut.ta dc 0.2u")
+    return (name, text)
+
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise StudyError(f"the deck holds {text.count(old)} copies of '{old}', not one")
+    return text.replace(old, new)
+
+
+def supply(workers):
+    """Item 4: energy and charge of one decision of gsb_trng_1, and its balance under a supply dip."""
+    corner = "typ_1p20V_25C"
+    process, vdd, temp = CORNERS[corner]
+    head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
+    codes = {"centre": bench.CENTRE, "low": bench.LOW_END, "high": bench.HIGH_END}
+    jobs = [supply_energy_job("supply_energy", cell_netlist())]
     for dip in (0.0, SUPPLY_DIP):
         control = bench.capacitance_control(vdd) + "".join(
             bench.search_control(label, code, vdd, TABLE_STEPS, process, -bench.SPAN, bench.SPAN)
@@ -770,34 +787,46 @@ STAGES["memory"] = memory
 RESOLUTION_STARTS = (1e-3, 3e-3, 1e-2, 3e-2)
 
 
+def resolution_job(name, corner, netlist):
+    """The node capacitance, then the time from the clock's midpoint until TA - TB reaches VDD / 2
+    for each start, at the centre code."""
+    process, vdd, temp = CORNERS[corner]
+    head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
+    lines = [bench.capacitance_control(vdd), bench.set_code(*bench.CENTRE, vdd)]
+    # Starts well above the latch's own balance, whose sign and size below 0.2 mV the time step
+    # moves; the fit takes the slope and the distribution follows from it.
+    for volts in RESOLUTION_STARTS:
+        lines += [f"let mid = {volts} * ceff / 2", "alter VCHARGE dc = $&mid",
+                  f"tran 2p {EDGE + 4 * bench.WINDOW[process]}", "let vd = abs(v(xdut.ta) - v(xdut.tb))",
+                  f"meas tran release when v(clk)={vdd / 2} rise=1",
+                  f"meas tran resolved when vd={vdd / 2} rise=1",
+                  f'echo "regeneration {volts:g} $&release 0 $&resolved"']
+    return (name, bench.deck(head, netlist, vdd, "\n".join(lines) + "\n"))
+
+
+RESOLUTION_SHARES = (0.5, 1e-3, 1e-6, 1e-9)
+
+
+def resolution_times(found, vdd, sigma):
+    """tau, t0 and the time that each share of RESOLUTION_SHARES exceeds, from the fit."""
+    tau, t0 = fit_regeneration(found, vdd)
+    # P(t > T) = sqrt(2 / pi) (vdd / 2) / sigma exp(-(T - t0) / tau) for a start drawn from N(0, sigma)
+    scale = math.sqrt(2 / math.pi) * (vdd / 2) / sigma
+    return tau, t0, [t0 + tau * math.log(scale / p) for p in RESOLUTION_SHARES]
+
+
 def resolution(workers):
     """Item 1 for gsb_trng_1: resolution time at the centre code against the start difference, and
     its distribution with a start drawn from the kT/C noise (the quantile of P is the time that a
     start of |v| < (VDD / 2) exp(-(t - t0) / tau) needs)."""
-    jobs = []
-    for corner in CORNERS:
-        process, vdd, temp = CORNERS[corner]
-        head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
-        lines = [bench.capacitance_control(vdd), bench.set_code(*bench.CENTRE, vdd)]
-        # Starts well above the latch's own balance, whose sign and size below 0.2 mV the time step
-        # moves; the fit takes the slope and the distribution follows from it.
-        for volts in RESOLUTION_STARTS:
-            lines += [f"let mid = {volts} * ceff / 2", "alter VCHARGE dc = $&mid",
-                      f"tran 2p {EDGE + 4 * bench.WINDOW[process]}", "let vd = abs(v(xdut.ta) - v(xdut.tb))",
-                      f"meas tran release when v(clk)={vdd / 2} rise=1",
-                      f"meas tran resolved when vd={vdd / 2} rise=1",
-                      f'echo "regeneration {volts:g} $&release 0 $&resolved"']
-        jobs.append((f"resolution_{corner}", bench.deck(head, cell_netlist(), vdd, "\n".join(lines) + "\n")))
+    jobs = [resolution_job(f"resolution_{corner}", corner, cell_netlist()) for corner in CORNERS]
     logs = run_all(jobs, workers)
     noise_rows = {row["corner"]: float(row["noise_sigma_mV"]) * 1e-3 for row in read_results("noise.csv")}
     rows = []
     for corner in CORNERS:
         vdd = CORNERS[corner][1]
         found = echoed(logs[f"resolution_{corner}"], "regeneration")
-        tau, t0 = fit_regeneration(found, vdd)
-        # P(t > T) = sqrt(2 / pi) (vdd / 2) / sigma exp(-(T - t0) / tau) for a start drawn from N(0, sigma)
-        scale = math.sqrt(2 / math.pi) * (vdd / 2) / noise_rows[corner]
-        times = [t0 + tau * math.log(scale / p) for p in (0.5, 1e-3, 1e-6, 1e-9)]
+        tau, t0, times = resolution_times(found, vdd, noise_rows[corner])
         rows.append([corner, f"{tau * 1e12:.1f}", f"{t0 * 1e12:.1f}"] + [f"{t * 1e9:.2f}" for t in times]
                     + [f"{(found['0.001'][2] - found['0.001'][0]) * 1e9:.2f}"])
     write_csv("resolution.csv", "gsb_trng_1 at the centre code: time from the clock's midpoint until TA - TB "
@@ -807,6 +836,176 @@ def resolution(workers):
 
 
 STAGES["resolution"] = resolution
+
+
+# The drawn cell, from the netlist that signoff extracts, with the same decks as the schematic
+EXTRACTED = HERE.parent.parent / "build/extracted/gsb_trng_1.spice"
+DRAWN_LOW = 10e-9
+DRAWN_HIGH = 5e-9
+DRAWN_EDGE = 50e-12
+DRAWN_CYCLES = 8
+DRAWN_DROPPED = 2
+DRAWN_IDLE = 20e-9      # each idle state after the cycles, averaged over its second half
+DRAWN_KICK = 0.2e-6
+DRAWN_KICK_SPAN = (-0.5e-9, 1e-9)   # the kick about each rising edge
+DRAWN_CODES = {"centre": bench.CENTRE, "all_low": bench.HIGH_END, "all_high": bench.LOW_END}
+
+
+def subckt_ports(text, source):
+    found = re.findall(r"^\.subckt\s+gsb_trng_1\s+(.+)$", text, re.M | re.I)
+    if len(found) != 1:
+        raise StudyError(f"{source} holds {len(found)} subcircuits gsb_trng_1, not one")
+    return found[0].lower().split()
+
+
+def extracted_netlist():
+    """The extracted cell; the decks connect it by the CDL's port order and reach TA and TB by name."""
+    if not EXTRACTED.is_file():
+        raise StudyError(f"{EXTRACTED} is missing: run signoff extract signoff/gusset.toml gsb_trng_1")
+    text = EXTRACTED.read_text()
+    if subckt_ports(text, EXTRACTED) != subckt_ports(CDL.read_text(), CDL):
+        raise StudyError(f"{EXTRACTED} does not have the ports of {CDL} in their order")
+    terminals = {word.lower() for line in text.splitlines() if line[:1] in "XxMm" for word in line.split()[1:5]}
+    missing = {"ta", "tb"} - terminals
+    if missing:
+        raise StudyError(f"{EXTRACTED} has no device on {', '.join(sorted(missing))}")
+    return text
+
+
+def picoseconds(time):
+    return f"{round(time * 1e12)}p"
+
+
+def clocked_job(name, netlist, code, alternate=False):
+    """DRAWN_CYCLES cycles at typ, each DRAWN_LOW with CLK low and then DRAWN_HIGH with CLK high,
+    edges of DRAWN_EDGE timed by their midpoints. One more low phase follows, then CLK stays high and
+    then low for DRAWN_IDLE each. A kick of DRAWN_KICK into TA about each rising edge starts the
+    decision, in one sign or in alternating signs."""
+    process, vdd, temp = CORNERS["typ_1p20V_25C"]
+    period = DRAWN_LOW + DRAWN_HIGH
+    rises = [k * period + DRAWN_LOW for k in range(DRAWN_CYCLES + 1)]
+    falls = [(k + 1) * period for k in range(DRAWN_CYCLES)] + [rises[-1] + DRAWN_IDLE]
+    stop = falls[-1] + DRAWN_IDLE
+    clock_points, kick_points = ["0 0"], ["0 0"]
+    for k, (rise, fall) in enumerate(zip(rises, falls)):
+        clock_points += [f"{picoseconds(rise - DRAWN_EDGE / 2)} 0", f"{picoseconds(rise + DRAWN_EDGE / 2)} {vdd}",
+                         f"{picoseconds(fall - DRAWN_EDGE / 2)} {vdd}", f"{picoseconds(fall + DRAWN_EDGE / 2)} 0"]
+        kick = -DRAWN_KICK if alternate and k % 2 else DRAWN_KICK
+        on, off = (rise + offset for offset in DRAWN_KICK_SPAN)
+        kick_points += [f"{picoseconds(on - 100e-12)} 0", f"{picoseconds(on)} {kick}",
+                        f"{picoseconds(off)} {kick}", f"{picoseconds(off + 100e-12)} 0"]
+    lines = [bench.set_code(*code, vdd) + f"tran 10p {picoseconds(stop)}", "let isupply = -i(vdd)"]
+    for k in range(DRAWN_DROPPED, DRAWN_CYCLES):
+        start, rise = k * period, rises[k]
+        lines += [f"meas tran low{k} integ isupply from={picoseconds(start)} to={picoseconds(rise)}",
+                  f"meas tran high{k} integ isupply from={picoseconds(rise)} to={picoseconds(start + period)}",
+                  f"meas tran q{k} find v(q) at={picoseconds(start + period - DRAWN_EDGE)}",
+                  f'echo "cycle {k} $&low{k} $&high{k} $&q{k}"']
+    held_high = (rises[-1] + DRAWN_IDLE / 2, falls[-1] - DRAWN_EDGE)
+    held_low = (falls[-1] + DRAWN_IDLE / 2, stop)
+    lines += [f"meas tran idle_high avg isupply from={picoseconds(held_high[0])} to={picoseconds(held_high[1])}",
+              f"meas tran idle_low avg isupply from={picoseconds(held_low[0])} to={picoseconds(held_low[1])}",
+              'echo "idle states $&idle_low $&idle_high"']
+    head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
+    text = bench.deck(head, netlist, vdd, "\n".join(lines) + "\n")
+    text = replace_once(text, f"VCLK clk 0 pwl(0 0 {EDGE} 0 {EDGE + RISE} {vdd})",
+                        f"VCLK clk 0 pwl({' '.join(clock_points)})")
+    return (name, replace_once(text, "VCHARGE charge 0 0",
+                               f"VCHARGE charge 0 0\nIKICK 0 xdut.ta pwl({' '.join(kick_points)})"))
+
+
+def clocked_row(log, vdd):
+    """Mean energies of the kept cycles, their spread, the decisions and the idle currents."""
+    cycles = echoed(log, "cycle")
+    if sorted(map(int, cycles)) != list(range(DRAWN_DROPPED, DRAWN_CYCLES)):
+        raise StudyError(f"the log holds cycles {sorted(cycles)}, not {DRAWN_DROPPED} to {DRAWN_CYCLES - 1}")
+    for k, (_, _, q) in cycles.items():
+        if 0.1 * vdd < q < 0.9 * vdd:
+            raise StudyError(f"cycle {k}: Q is {q} V at the end of the high phase")
+    low = statistics.fmean(values[0] for values in cycles.values()) * vdd
+    high = statistics.fmean(values[1] for values in cycles.values()) * vdd
+    bits = [(values[0] + values[1]) * vdd for values in cycles.values()]
+    wins = sum(values[2] > vdd / 2 for values in cycles.values())
+    idle_low, idle_high = echoed(log, "idle")["states"]
+    return low, high, max(bits) - min(bits), wins, len(cycles), idle_low, idle_high
+
+
+def drawn(workers):
+    """The drawn cell: energy a bit at the proposed clock at typ, beside the supply stage's estimate
+    for it, and resolution time at the three corners beside the schematic's."""
+    netlists = {"drawn": extracted_netlist(), "schematic": cell_netlist()}
+    clocked = [("drawn", label, False) for label in DRAWN_CODES] + [("drawn", "centre", True),
+                                                                    ("schematic", "centre", False)]
+    jobs = [clocked_job(f"clocked_{netlist}_{label}{'_alternate' if alternate else ''}", netlists[netlist],
+                        DRAWN_CODES[label], alternate) for netlist, label, alternate in clocked]
+    jobs += [resolution_job(f"resolution_{corner}", corner, netlists["drawn"]) for corner in CORNERS]
+    jobs += [supply_energy_job(f"estimate_{netlist}", netlists[netlist]) for netlist in ("drawn", "schematic")]
+    logs = run_all(jobs, workers)
+
+    corner = "typ_1p20V_25C"
+    vdd = CORNERS[corner][1]
+    period = DRAWN_LOW + DRAWN_HIGH
+    rate = 1 / period
+    rows, measured = [], {}
+    for (netlist, label, alternate), (name, _) in zip(clocked, jobs):
+        low, high, spread, wins, kept, idle_low, idle_high = clocked_row(logs[name], vdd)
+        measured[netlist, label, alternate] = (low + high, idle_low, idle_high)
+        coarse, fine = DRAWN_CODES[label]
+        rows.append([netlist, "alternating" if alternate else "clocked", label, coarse, fine,
+                     f"{low * 1e15:.1f}", f"{high * 1e15:.1f}", f"{(low + high) * 1e15:.1f}",
+                     f"{spread * 1e15:.2f}", f"{rate * 1e-6:.1f}", f"{(low + high) * rate * 1e6:.2f}",
+                     f"{idle_low * 1e6:.2f}", f"{idle_high * 1e9:.2f}", f"{wins} of {kept}", ""])
+    half = SUPPLY_PERIOD / 2
+    for netlist in ("drawn", "schematic"):
+        evaluate, reset, _ = echoed(logs[f"estimate_{netlist}"], "energy")["cycle"]
+        bit, idle_low, idle_high = measured[netlist, "centre", False]
+        estimates = {
+            # The README's estimate: the supply stage's 2 ns reset scaled linearly to DRAWN_LOW
+            "estimate_linear": (reset * vdd * DRAWN_LOW / half, evaluate * vdd),
+            # Its 2 ns of each phase, then the held currents of the clocked run for the rest
+            "estimate_settled": (reset * vdd + idle_low * vdd * (DRAWN_LOW - half),
+                                 evaluate * vdd + idle_high * vdd * (DRAWN_HIGH - half)),
+        }
+        for method, (low, high) in estimates.items():
+            rows.append([netlist, method, "centre", *bench.CENTRE, f"{low * 1e15:.1f}", f"{high * 1e15:.1f}",
+                         f"{(low + high) * 1e15:.1f}", "", f"{rate * 1e-6:.1f}",
+                         f"{(low + high) * rate * 1e6:.2f}", f"{reset / half * 1e6:.2f}", "", "",
+                         f"{(low + high) / bit:.3f}"])
+    write_csv("drawn_energy.csv", f"gsb_trng_1 at {corner}, VDD's energy: clocked, the mean of cycles "
+              f"{DRAWN_DROPPED} to {DRAWN_CYCLES - 1} of {DRAWN_CYCLES} ({DRAWN_LOW * 1e9:g} ns low, "
+              f"{DRAWN_HIGH * 1e9:g} ns high, {DRAWN_EDGE * 1e12:g} ps edges, phases split at the edges' "
+              f"midpoints) with {DRAWN_KICK * 1e6:g} uA into TA from {-DRAWN_KICK_SPAN[0] * 1e9:g} ns before "
+              f"to {DRAWN_KICK_SPAN[1] * 1e9:g} ns after each rise, in one sign or alternating, and the mean "
+              f"currents {DRAWN_IDLE * 1e9 / 2:g} to {DRAWN_IDLE * 1e9:g} ns into each held state; estimates "
+              f"from the supply stage's {SUPPLY_PERIOD * 1e9:g} ns period, its reset scaled linearly to "
+              f"{DRAWN_LOW * 1e9:g} ns, or each phase's rest at the clocked run's held currents (their "
+              "CLK-low current is the reset's mean)",
+              [["netlist", "method", "code", "coarse", "fine", "low_phase_fJ", "high_phase_fJ", "bit_fJ",
+                "bit_spread_fJ", "rate_Mbit_s", "power_uW", "clk_low_uA", "clk_high_nA", "ta_wins",
+                "estimate_over_clocked"]] + rows)
+
+    schematic = {row["corner"]: row for row in read_results("resolution.csv")}
+    rows = []
+    for corner in CORNERS:
+        vdd, temp = CORNERS[corner][1:]
+        log = logs[f"resolution_{corner}"]
+        ceff = bench.read_capacitance(log)
+        sigma = bench.kt_over_c(temp, ceff)
+        found = echoed(log, "regeneration")
+        tau, t0, times = resolution_times(found, vdd, sigma)
+        rows.append([corner, f"{ceff * 1e15:.2f}", f"{sigma * 1e3:.3f}", f"{tau * 1e12:.1f}", f"{t0 * 1e12:.1f}"]
+                    + [f"{t * 1e9:.2f}" for t in times]
+                    + [f"{(found['0.001'][2] - found['0.001'][0]) * 1e9:.2f}"]
+                    + [schematic[corner][key] for key in ("tau_ps", "p1e-3_ns", "p1e-6_ns", "p1e-9_ns")])
+    write_csv("drawn_resolution.csv", "gsb_trng_1 as extracted, at the centre code: time from the clock's "
+              "midpoint until TA - TB reaches VDD/2; quantiles for a start drawn from its own kT/C noise; "
+              "the schematic's figures from resolution.csv",
+              [["corner", "node_fF", "noise_sigma_mV", "tau_ps", "t0_ps", "median_ns", "p1e-3_ns", "p1e-6_ns",
+                "p1e-9_ns", "start_1mV_ns", "schematic_tau_ps", "schematic_p1e-3_ns", "schematic_p1e-6_ns",
+                "schematic_p1e-9_ns"]] + rows)
+
+
+STAGES["drawn"] = drawn
 
 
 if __name__ == "__main__":

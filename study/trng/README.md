@@ -25,6 +25,7 @@ takes. The loop stage needs the project's .venv (`make lib` or `make .venv/insta
 | noise | noise_transient.csv | the second noise estimate, transient runs with random sources |
 | supply | supply.csv | gsb_trng_1's energy and charge a decision, and its balance under a supply dip |
 | loop | loop.txt | `gusset-bits trng-loop` over steps.csv, noise.csv and offsets_typ.csv |
+| drawn | drawn_energy.csv, drawn_resolution.csv | the drawn cell's energy a bit and resolution time, on its extracted netlist |
 
 ## How the balance is measured
 
@@ -35,7 +36,8 @@ latch's own difference, -2q/C, with C the differential capacitance of a node in 
 2 Im(i / (vTA - vTB)) / w from an AC run at 1 GHz. A positive balance means the latch leans toward TA
 high. The noise sigma is that of the difference a reset leaves, sqrt(2kT/C). Noise in the pair while it
 regenerates adds to it, so this sigma is the smaller estimate and a step judged against it is judged
-strictly. benches/trng.py uses the same deck and searches, and the study's trim stage imports them.
+strictly. The stages run this deck and its bisections from study/trng/bisection.py, which is the
+bench as first built; benches/trng.py now finds the same turning points by interpolation (The bench).
 
 ## The latch
 
@@ -131,9 +133,9 @@ Nominal devices (steps.csv, noise.csv, nodes.csv; fine codes at coarse code 31):
 The trim adds little to the node: 26.2 fF at typ against the bare equalized core's 27.3 fF, since the
 legs hang on the footers and not on TA or TB, so the kT/C sigma is nearly unchanged. The fine steps
 shrink by about four times over the fine range as its legs load the strong footer, so the largest is
-always the first. They grow toward the ends of the coarse code; benches/trng.py therefore measures
-them at coarse codes 0, 31 and 63, where the largest over noise is 0.180, 0.094 and 0.446 at typ, slow
-and fast (the bench's run below).
+always the first. They grow toward the ends of the coarse code, and the bench with bisection found the
+largest at coarse code 63 at every corner, 0.180, 0.094 and 0.446 of the noise at typ, slow and fast
+(The bench). benches/trng.py therefore measures the fine steps at coarse code 63.
 
 With mismatch (cover.csv, 200 samples a corner; overlap.csv, 10 samples a corner). Cover is the reach
 from the centre code (31, 0) toward zero over the sample's own balance there; the overlap is the least
@@ -214,7 +216,8 @@ Against a published all-digital metastable generator in 45 nm CMOS (2.4 Gbit/s a
 2.9 pJ a bit), gsb_trng_1 is much slower and cheaper a bit. With the 15 ns period above it gives
 67 Mbit/s. At typ a decision takes 53.6 fJ while CLK is high, and the reset draws 82.2 fJ in 2 ns
 (supply.csv), about 34 uA; held for 10 ns that is about 0.41 pJ, so a bit costs about 0.46 pJ, some
-31 uW at that rate. The estimate for the 10 ns reset scales the 2 ns run linearly.
+31 uW at that rate. The estimate for the 10 ns reset scales the 2 ns run linearly, which overstates
+it: clocked runs give 0.42 pJ on the schematic and 0.44 pJ on the drawn cell (The drawn cell).
 
 ## gsb_trngcap_1
 
@@ -231,16 +234,25 @@ run (step 6).
 
 ## The bench
 
-benches/trng.py is a command bench (signoff/gusset.toml, bench trng). For one run it measures the node
-capacitance, the balance at the centre code (31, 0) and at the end of the trim that cancels it, and
-prints offset_mv and cover, the reach from the centre toward zero over the centre's own offset. A
-corner run also measures the fine codes at both ends of every carry at coarse codes 0, 31 and 63 and
-prints step_over_noise, the largest step over sqrt(2kT/C). A mismatch sample prints cover only, since
-trng_step is judged at the corners. The injection reaches TA and TB by their names inside the cell
-(xdut.ta, xdut.tb), which the drawn cell's labels must keep.
+benches/trng.py is a command bench (signoff/gusset.toml, bench trng) that fills the deck
+benches/trng.sp and runs it once. For one run it measures the node capacitance, the balance at the
+centre code (31, 0) and at the end of the trim that cancels it, and prints offset_mv and cover, the
+reach from the centre toward zero over the centre's own offset. A corner run also measures the fine
+codes at both ends of every carry at coarse code 63, where the trim stage finds the largest fine
+steps, and prints step_over_noise, the largest step over sqrt(2kT/C). A mismatch sample prints cover
+only, since trng_step is judged at the corners. The injection reaches TA and TB by their names inside
+the cell (xdut.ta, xdut.tb).
 
-Until gsb_trng_1 is drawn, signoff runs the bench on the CDL as the items trng_cover/schematic and
-trng_step/schematic. `signoff sim signoff/gusset.toml trng --schematic` gave:
+Its searches interpolate instead of bisecting. Near a turning point TA - TB is linear in the injected
+charge until it nears 0.2 V, so each search reads TA - TB at 15 times of one transient. A first pair
+of runs 100 mV apart stops half way through the window and is read at the latest time at which both
+are still linear; the turning point found there is carried on to the window's end by the ratio of
+the pair's gains. One run at that estimate and one just past it then give the balance by a line
+through them at the window's end, and the two must decide opposite ways or the run fails. A sample
+takes 8 transients against 18 for the bisection, and a corner run 35 against 654.
+
+Before the cell was drawn, signoff ran the bench with bisection on the CDL
+(`signoff sim signoff/gusset.toml trng --schematic`):
 
 | run | figure |
 | --- | --- |
@@ -249,16 +261,69 @@ trng_step/schematic. `signoff sim signoff/gusset.toml trng --schematic` gave:
 | fast, nominal | node 26.16 fF, noise 0.496 mV, largest fine step 0.221 mV at coarse 63, step over noise 0.446 |
 | typ, signoff's 200 mismatch samples | least cover 1.59 |
 
-Its balances at coarse code 31 equal the trim stage's to within 1 uV, since both use the same deck and
-searches. The three corner runs took 494 s of processor time together, about 2.7 minutes each, and a
-mismatch sample about 7 s, most of it ngspice's transients; the 200 samples are the larger share. The largest fine step lies at coarse code
-63 at every corner, so the trim stage's table at coarse code 31 gives the smaller figures above.
+The interpolating searches give, on the same CDL, step over noise 0.182, 0.094 and 0.449 and a least
+cover of 1.593 over the same 200 samples; bisections refined to 16 and 20 steps agree with them within
+0.7% on cover and 0.4 uV on the fine steps. tests/test_trng_bench.py runs the bench on the CDL at typ
+and checks that runs 20 uV either side of each cover balance, and 1 uV either side of two fine
+balances, decide opposite ways. The bisection's corner runs took 494 s of processor time together and
+a sample about 7 s; the interpolating ones took 13 s and about 1.4 s on the CDL. The drawn cell's
+figures are in the project's README.
+
+## The drawn cell
+
+The drawn stage (`make -C study/trng drawn`) runs the decks above on build/extracted/gsb_trng_1.spice,
+which `signoff extract signoff/gusset.toml gsb_trng_1` must have written, with nominal devices. At typ
+it clocks the cell through eight cycles of 10 ns low and 5 ns high with 50 ps edges and keeps the last
+six, splitting the phases at the edges' midpoints. A kick of 0.2 uA into TA from 0.5 ns before until
+1 ns after each rise starts the decisions, in one sign or in alternating signs. The held currents are
+the means from 10 to 20 ns into each state after the cycles. Only the energy drawn from VDD is counted,
+not that of the clock's driver (drawn_energy.csv, 66.7 Mbit/s):
+
+| netlist | code (coarse, fine) | decisions | CLK low (fJ) | CLK high (fJ) | a bit (fJ) | power (uW) | held low (uA) | held high (nA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| drawn | 31, 0 | all TA | 362.0 | 74.2 | 436.3 | 29.1 | 29.45 | 51.4 |
+| drawn | 0, 0 | all TA | 347.8 | 62.6 | 410.5 | 27.4 | 28.79 | 74.3 |
+| drawn | 63, 127 | all TB | 364.6 | 49.1 | 413.7 | 27.6 | 29.15 | 3.1 |
+| drawn | 31, 0 | alternating | 361.9 | 103.7 | 465.6 | 31.0 | 29.45 | 50.5 |
+| schematic | 31, 0 | all TA | 355.4 | 64.0 | 419.4 | 28.0 | 29.45 | 46.0 |
+
+The six kept cycles of a run differ by at most 0.16 fJ, or 1.92 fJ when the decisions alternate. A bit
+of the drawn cell thus costs 0.44 pJ when Q keeps its value and 0.47 pJ when Q changes. A random
+stream changes Q on half its bits and should lie between them, but was not run. Held high, the cell
+draws 3 to 74 nA depending on the code and the bit it holds, against about 29 uA held low. Note that
+the held low current is 29.45 uA on both netlists, and that the 34 uA of the calibration loop's
+estimate above is the mean over the supply stage's 2 ns reset.
+
+That estimate was held to the clocked runs by rerunning the supply stage's deck on both netlists.
+Scaled linearly, as above, it lies 22% above the drawn cell's clocked figure and 11% above the
+schematic's, since the first nanoseconds of a reset draw more than the held current (37.9 uA over the
+2 ns on the drawn cell). A second calculation takes the 2 ns of each phase from the supply stage's run
+and the rest of each phase at the held currents, and agrees with the clocked runs within 4%:
+
+| netlist | clocked (fJ) | reset scaled (fJ) | over clocked | 2 ns, then held currents (fJ) | over clocked |
+| --- | --- | --- | --- | --- | --- |
+| drawn | 436.3 | 532.8 | 1.221 | 451.5 | 1.035 |
+| schematic | 419.4 | 464.5 | 1.107 | 418.7 | 0.998 |
+
+The resolution stage's method on the drawn cell at the centre code, with the sigma taken from the
+drawn node's own capacitance, gives these times against the schematic's (drawn_resolution.csv):
+
+| corner | node (fF), drawn / schematic | kT/C sigma (mV) | tau (ps) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ | 28.55 / 26.18 | 0.537 / 0.561 | 153 / 156 | 2.17 / 2.15 | 3.23 / 3.23 | 4.29 / 4.30 |
+| slow | 28.23 / 25.36 | 0.624 / 0.658 | 259 / 244 | 3.57 / 3.35 | 5.36 / 5.04 | 7.14 / 6.72 |
+| fast | 27.60 / 26.16 | 0.483 / 0.496 | 95 / 106 | 1.38 / 1.48 | 2.04 / 2.22 | 2.69 / 2.95 |
+
+The wiring adds 1.4 to 2.9 fF to each node. At slow the drawn cell is slower and one decision in a
+million takes 5.36 ns, so a high time of 5 ns leaves about four in a million unresolved by the fit.
+Keeping one in a million at slow needs a high time of about 5.4 ns. The stage ran nominal devices
+only. It took 390 s and 458 s in two runs on two cores, most of it in the five clocked runs. The
+trim's steps, the cover and the memory of the drawn cell are not part of it.
 
 ## What was not run
 
-- No layout, so no extracted netlist: wiring adds capacitance to TA, TB and the footers and may move
-  the steps and the memory. The next step runs the same bench on the drawn cell.
-- The memory, resolution and supply stages use nominal devices only.
+- The memory stage was not run on the drawn cell, whose wiring adds capacitance to the footers.
+- The memory, resolution, supply and drawn stages use nominal devices only.
 - The noise that the pair adds while it regenerates is estimated with assumed sources (below the
   latch table); signoff's bench uses the kT/C sigma alone.
 - Ageing, supply noise from neighbours and temperature drift during tracking were not simulated.
