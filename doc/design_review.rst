@@ -5,8 +5,9 @@ This table follows each finding of the design review of the plan (Design review 
 DR-20) into the project. Each row gives the failing case, the severity that the review gave it, the fix
 in the plan or the reason for none, and the test or run that covers it. Where no test covers a row yet,
 the row names the step of the plan's Order of work that will cover it. Further tables hold the findings
-of the plan's second and third reviews and of the review of the sense latch's LOAD pin. All tables are
-kept up to date as parts are built.
+of the plan's second and third reviews, of the review of the sense latch's LOAD pin, of the review of
+the random-bit latch and of the review of its drawing. All tables are kept up to date as parts are
+built.
 
 Findings of the design review
 -----------------------------
@@ -283,8 +284,10 @@ run from its run.sh; study/read_path holds the schematic decks that sized the re
      - gsb_trng_1 holds its whole trim, and no latch node leaves the cell.
      - The case's arithmetic was not checked against the kit. The study's chosen latch equalizes its
        nodes at the trip point, so they move 55 mV before regeneration at typ (0.74 V for a latch
-       precharged to VDD), which puts 1 fF of imbalance at about 2 mV. The CDL of gsb_trng_1 holds
-       the whole trim and no latch node is a pin. The drawn cell comes with the next step.
+       precharged to VDD), which puts 1 fF of imbalance at about 2 mV. gsb_trng_1 holds the whole
+       trim and no latch node is a pin. On its extracted netlist signoff's trng_cover passes with a
+       least cover of 1.80 over 200 samples and trng_step with 0.433 at fast, and the symmetry check
+       finds TA and TB wired within 0.11%.
    * - R2-5
      - One minimum MOS capacitor unit moves the latch's balance far more than trng_step allows.
      - high
@@ -430,15 +433,19 @@ the figures in the last column are from study/trng/results.
      - high
      - The controller parks CLK high when no bit is wanted, since a resolved pair draws no current.
        The Liberty file must give both states' leakage.
-     - The block and the cell's Liberty come with the next steps; on signoff/pending.
+     - The Liberty files give both states: 28.8 uA with CLK low and 52 nW with CLK high at typ
+       (tests/test_liberty.py holds the first to an operating point). The controller comes with the
+       block; on signoff/pending.
    * - T-3
      - The bench measured fine steps at the centre's coarse code only, where they are smallest. At
        fast the step grows to 0.52 of the noise at coarse code 63 with the earlier fine unit.
      - high
-     - The bench measures the fine codes at both ends of every carry at coarse codes 0, 31 and 63, and
-       the fine unit became 0.15/4.2 um with a seventh fine bit.
-     - benches/trng.py on the schematic (`signoff sim ... --schematic`): the largest fine step is 0.446
-       of the noise at fast, at coarse code 63; study/trng steps.csv gives 0.379 at coarse code 31.
+     - The bench measures the fine codes at both ends of every carry, and the fine unit became
+       0.15/4.2 um with a seventh fine bit. Measured at coarse codes 0, 31 and 63 on the schematic,
+       the largest step lay at coarse code 63 at every corner, so the bench now measures there only,
+       as the plan's budget asks.
+     - signoff's trng_step on the extracted cell at every corner; the largest is 0.433 of the noise
+       at fast. study/trng steps.csv gives 0.379 at coarse code 31 on the schematic.
    * - T-4
      - The fine range was only 1.5 coarse steps at the ends of the coarse code at slow, and the study
        took the fine range at the centre only.
@@ -475,20 +482,89 @@ the figures in the last column are from study/trng/results.
        at slow.
      - medium
      - The controller discards the first bit after power-up, and the high time covers the resolution
-       time that the study gives for one decision in a million.
-     - study/trng resolution.csv. A bench of Q on the drawn cell comes with the next step; on
-       signoff/pending.
+       time for one decision in a million, 5.36 ns at slow on the drawn cell.
+     - study/trng drawn_resolution.csv, on the extracted cell. The controller comes with the block;
+       on signoff/pending.
    * - T-9
      - Unequal wiring of TA and TB, or of GA and GB, moves the balance, about 2 mV a femtofarad on the
        latch nodes.
      - low
      - The layout draws both sides as mirror images.
-     - The drawn cell comes with the next step.
+     - tests/test_symmetry.py and `gusset-bits symmetry --cell gsb_trng_1`: TA/TB, GA/GB and DA/DB
+       within 0.11% on the extracted cell (Table 6, D-4).
    * - T-10
      - Some of the study's results were stale and the loop's offset file had no writer.
      - low
      - All results were made again with the final sizes, and the offsets stage writes the file.
      - study/trng/Makefile.
+
+Review of the drawn random-bit latch
+-----------------------------------
+
+The trim's 253 legs do not fit the template as drawn for the other cells, so the drawing of gsb_trng_1
+departs from it, and a reviewer read the proposed floorplan before it was built. Table 6 holds the
+findings. The departures are these. The legs stand vertical in regions without NWell, and their
+channels pass under the middle rail. The cell ties its own wells under its rails, since no tap beside a
+128 um cell could meet LU.a and LU.b in its middle, and it ends in a tie column like gsb_tap2h at both
+sides. Six trim lines cross the core on Metal3. The plan's template (every other cell tapless, no
+Activ under the rails, pins on Metal1 or Metal2) does not yet say so.
+
+.. list-table:: Table 6. Findings on the drawing of the random-bit latch
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D-1
+     - The extracted netlist holds every trim leg as its own device, about 300 MOS against 71 CDL
+       instances, so a transient costs about six times the CDL's. With the bisection a cover
+       sample would cost about 38 s against the plan's cap of 2.0 s.
+     - high
+     - The bench interpolates its turning points (8 transients a sample instead of 18, a corner run
+       35 instead of 654). Merging the parallel legs in the bench was not done, since the kit's
+       mismatch draws one width error for a device with m and so would change the statistics.
+     - tests/test_trng_bench.py holds the new searches to the decision itself. The cost a sample on
+       the drawn cell stays over the cap and stands on signoff/pending.
+   * - D-2
+     - The legs' bottom bar put its contacted Metal1 0.21 um from the 0.44 um rail, which M1.e flags
+       for runs over 1 um.
+     - medium
+     - The bar's height comes from M1.e in the rule table, 0.01 um higher.
+     - signoff's drc on gsb_trng_1.
+   * - D-3
+     - A Metal2 bus of trim lines across the core would switch beside TA and TB and block the
+       block's vertical Metal2 tracks.
+     - medium
+     - The trim inverters stand at the right end and the six TRIM lines cross the core on Metal3,
+       in pairs at equal distances above and below the cross-coupling. The reviewer proposed
+       inverters in mirrored pairs beside the axis; they would still send half the lines across the
+       axis, so the simpler row at the end was kept. The lines change only when the controller moves
+       the code, which the block keeps off the decision edge (R4-4).
+     - The symmetry check's capacitance pairs on the extracted cell; the block's controller stands on
+       signoff/pending.
+   * - D-4
+     - The mirror window holds only when no device shape crosses its edge on one side, and TA/TB
+       alone does not show unequal wiring on the footers or the gating outputs.
+     - medium
+     - Both coarse arrays end at the window's edges, the fine legs' bar joins side A's in Metal1
+       only, and the devices on the axis are drawn symmetric. The check compares TA/TB, GA/GB and
+       DA/DB; HA/HB differ by design, since the fine legs hang on HA.
+     - tests/test_symmetry.py: the built cell passes, and a copy with MNA moved by one site fails.
+   * - D-5
+     - A tie strip contacted only at its ends is flagged by LU.d1 past 12 um.
+     - low
+     - Every tie strip has a contact on every routing track.
+     - signoff's drc on gsb_trng_1.
+   * - D-6
+     - The cell departs from the plan's template, and at 128 um it is wider than the block's tap
+       pitch.
+     - low
+     - The departures are written above and in the README; the block's floorplan must place the cell
+       and its neighbours' taps by script.
+     - The plan's text is not the project's to change; the block stands on signoff/pending.
 
 Open rows
 ---------

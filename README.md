@@ -42,6 +42,7 @@ signoff/pending lists unmet items, and it lists every cell, row and fault of the
 | gsb_pufsa_1 | sense latch: a StrongARM stage with a PMOS input pair, a NOR SR latch holding Q while CLK is low, and the column's bit-line load on its own pin LOAD | BL BLB CLK LOAD Q VDD VSS | 7.20 x 7.56 | 54.43 |
 | gsb_refgen_1 | read reference: the bit's pull-up path with both PMOS on, against a load NMOS 1.5 times the bit line's load, with a reservoir PMOS capacitor on VREF | VREF VDD VSS | 4.80 x 7.56 | 36.29 |
 | gsb_tap2h | n-tap to VDD under the middle rail, substrate taps to VSS under both outer rails | VDD VSS | 0.96 x 7.56 | 7.26 |
+| gsb_trng_1 | random-bit latch: a cross-coupled pair equalized while CLK is low and released to decide on thermal noise when it rises, a NOR SR latch holding Q, and its whole trim of 6 coarse and 7 fine strength bits | CLK TRIM[12:0] Q VDD VSS | 128.16 x 7.56 | 968.89 |
 
 For comparison, the kit's sg13g2_dfrbpq_1 takes 48.99 um2, so one bit with its share of a tap every
 38.4 um is under half a flip-flop. The areas are signoff's figures from the CI runs recorded below.
@@ -110,24 +111,67 @@ draws 54 uW at typ (23 uW at slow, 104 uW at fast), its static current through t
 
 ### Random-bit latch
 
-gsb_trng_1 is not drawn yet. Its circuit is the hand-written cells/gsb_trng_1/gsb_trng_1.cdl, settled
-by the random-bit study (study/trng/README.md), whose figures are below: a cross-coupled pair whose nodes are shorted at the
-trip point while CLK is low and decide on thermal noise when it rises, with its whole trim inside the
-cell. Six coarse bits TRIM[5:0] move legs between the two sides' weak footers and seven fine bits
-TRIM[12:6] add legs to side A's strong footer; Q is high when TA won and holds while CLK is low
-(ports CLK TRIM[12:0] Q VDD VSS). The study gives these figures on the schematic:
+gsb_trng_1 draws the circuit that the random-bit study settled (study/trng/README.md), the hand-written
+cells/gsb_trng_1/gsb_trng_1.cdl: a cross-coupled pair whose nodes are shorted at the trip point while
+CLK is low and decide on thermal noise when it rises, gating NANDs and inverters into a NOR SR latch,
+and the whole trim. Six coarse bits TRIM[5:0] move legs of 0.15/5.0 um between the two sides' weak
+footers, and seven fine bits TRIM[12:6] add legs of 0.15/4.2 um to side A's strong footer. Q is high
+when TA won, and holds while CLK is low.
+
+The 253 legs, each its own device, set the cell's size. From left to right the cell holds a tie column,
+the fine legs, the coarse legs of side A, the core, the coarse legs of side B, the six trim inverters
+and a tie column. The legs stand vertical in regions without NWell, with their channels under the
+middle rail. The core and the inverters hold their NMOS under the middle rail and their PMOS over it,
+in NWell islands. No tap beside a cell this wide could reach its middle within LU.a and LU.b, so the
+cell ties its own wells: substrate ties run under both VSS rails along its whole width, each NWell
+island has an n-tie, and both ends are tie columns like gsb_tap2h. The edges are the template's, and
+signoff's abutment check passes the cell beside the kit's cells and ours in every flip. These
+departures from the plan's template are written in the design review table, Table 6.
+
+The coarse legs of both sides and the core between them are drawn once for side A and mirrored for
+side B. `gusset-bits symmetry --cell gsb_trng_1` finds their device layers mirror images about the
+core's axis, and the extracted wiring of TA and TB, GA and GB, and DA and DB equal within 0.11%. The six
+TRIM lines cross the core on Metal3, in pairs at equal distances above and below the cross-coupling
+of TA and TB, and CLK has a pin shape on each side of the axis, so that both nodes see the same
+wiring. TRIM[12:6] have their Metal2 pins beside the fine legs' gate contacts, TRIM[5:0] beside the
+coarse legs of side A, CLK on both sides of the core's axis and Q on side B of the core.
+
+| at typ, 97 ps input slew, 23.4 fF | gsb_trng_1 | sg13g2_dfrbpq_1 |
+| --- | --- | --- |
+| area (um2) | 968.89 | 48.99 |
+| CLK to Q with the trim at an end, Q rising / falling (ns) | 0.859 / 1.101 | 0.260 / 0.247 |
+| CLK capacitance (fF) | 11.1 | 2.77 |
+| TRIM capacitance, coarse TRIM[0] to TRIM[5] / fine TRIM[6] to TRIM[12] (fF) | 31 to 287 / 8 to 450 | |
+| static power with CLK low / high (the Liberty's states) | 34.6 uW / 49 to 52 nW | 511 pW |
+
+Both columns come from the typical Liberty files. The CLK to Q arc is measured with TRIM all 0 (Q
+rises) or all 1 (Q falls), where the trim alone decides; near balance, in use, a decision takes the
+resolution time below in addition (doc/characterise.rst).
+
+Signoff's trng bench runs on the extracted cell at every corner and over 200 mismatch samples at typ.
+Its figures, from the CI runs recorded below, stand beside the bench on the schematic before the cell
+was drawn (study/trng/README.md, The bench):
 
 | figure | typ | slow | fast |
 | --- | --- | --- | --- |
-| kT/C noise sigma (mV) | 0.561 | 0.658 | 0.496 |
-| offset sigma over 200 samples (mV) | 7.47 | 6.82 | 8.28 |
-| least cover over 200 samples (at least 1) | 1.84 | 1.65 | 2.64 |
-| largest fine step over the noise sigma (at most 0.5) | 0.180 | 0.094 | 0.446 |
+| node capacitance, drawn / schematic (fF) | 28.55 / 26.18 | 28.23 / 25.36 | 27.60 / 26.16 |
+| kT/C noise sigma, drawn (mV) | 0.537 | 0.624 | 0.483 |
+| balance at the centre code, nominal devices (mV) | -0.109 | -0.005 | -0.089 |
+| largest fine step over the noise sigma, drawn / schematic (at most 0.5) | 0.177 / 0.182 | 0.092 / 0.094 | 0.433 / 0.449 |
+| least cover over 200 samples, drawn / schematic (at least 1) | 1.80 / 1.59 | | |
+| one decision in a million (ns), drawn / schematic | 3.23 / 3.23 | 5.36 / 5.04 | 2.04 / 2.22 |
+
+The resolution times are from the study's drawn stage (`make -C study/trng drawn`). So is the energy:
+clocked 10 ns low and 5 ns high, 66.7 Mbit/s, the drawn cell takes 0.436 pJ a bit at typ when Q keeps
+its value and 0.466 pJ when it changes, 29 to 31 uW, of which 0.36 pJ is the low phase. The study
+predicted 0.46 pJ and 31 uW from a 2 ns reset scaled linearly, which its clocked rerun on the schematic
+puts at 0.42 pJ; a second calculation from the held currents agrees with the drawn cell's clocked
+figure within 4%.
 
 The controller must hold CLK low for at least 10 ns, since the latch remembers its previous decision
-for a few nanoseconds, and high for 5 ns at slow; it parks CLK high between bits, since the pair draws
-about 34 uA at typ while CLK is low. benches/trng.py is the bench that signoff runs for the rows
-trng_cover and trng_step, on the CDL until the cell is drawn.
+for a few nanoseconds, and high for at least 5.4 ns at slow, for one decision in a million. It parks
+CLK high between bits, since the cell draws 28.8 uA at typ while CLK is low, and after a change of the
+code it waits some 5 ns, the time that the coarse legs' gates take to settle at slow.
 
 ## Commands
 
@@ -138,9 +182,10 @@ trng_cover and trng_step, on the CDL until the cell is drawn.
 | `gusset-bits build --cell refgen --load-ratio 1.5` | the reference; another ratio gives a variant such as gsb_refgen_1_r200 for 2.0, whose CDL is the hand-written one with ML's width, 0.3 um times the ratio, put in |
 | `gusset-bits build --cell pufsa` | the sense latch |
 | `gusset-bits build --cell tap2h` | the tap |
+| `gusset-bits build --cell trng` | the random-bit latch, whose devices come from its CDL |
 | `gusset-bits characterise` | Liberty at every corner of the specification, build/lib/gusset_CORNER.lib, from ngspice runs on build/extracted (doc/characterise.rst); `--jobs N` sets the workers, by default the cores this process may use |
 | `gusset-bits views` | each cell's Verilog specify include, build/verilog/CELL_specify.vh, from the typical Liberty |
-| `gusset-bits symmetry` | the mirror-symmetry check of the built bit, after `signoff extract signoff/gusset.toml gsb_pufcell_1` |
+| `gusset-bits symmetry --cell CELL` | the mirror-symmetry check of a built cell, gsb_pufcell_1 (the default) or gsb_trng_1, after `signoff extract signoff/gusset.toml CELL` |
 | `gusset-bits milestone` | whether signoff's last report reaches the first release |
 | `gusset-bits trng-loop --steps FILE --noise FILE --windows 64 256 1024 --offset-sigma MV --samples 200 --seed 1` | the behavioural model of gsb_trng_1's calibration loop (gusset_bits/trng_loop.py) over a study's step and noise tables. It gives step over noise, overlap and cover at each corner, and the start-up windows, the output bias and the samples that saturated or never balanced at each window length. `--offsets` or `--offset-file` give the offsets instead of drawing them. It exits 1 if a figure misses its limit or a sample saturates, and 2 on an input error |
 
@@ -152,9 +197,11 @@ off the grid or makes ML too wide to fit under the reservoir (over 3.2), --load-
 load, and --l, --w, --fingers or --style. A missing or unreadable value is refused in one line as well.
 
 The mirror-symmetry check asks exact mirror equality of Activ, GatPoly, pSD, NWell and Cont about the
-cell's vertical axis, and wiring capacitance of Q and QB within 2% in the netlist that signoff extracts.
-Q and QB cross the axis in the wiring, which is drawn in the lower half and turned by 180 degrees, with Q
-and QB exchanged, into the upper half.
+cell's vertical axis, and wiring capacitance of each node pair within 2% in the netlist that signoff
+extracts. For gsb_pufcell_1 the pair is Q and QB. They cross the axis in the wiring, which is drawn in
+the lower half and turned by 180 degrees, with Q and QB exchanged, into the upper half. For gsb_trng_1
+the check covers the window of both coarse leg arrays and the core, whose middle is the axis, and the
+pairs TA and TB, GA and GB, and DA and DB.
 
 ## Measured
 
