@@ -1,11 +1,12 @@
 """gsb_trng_1: metastable random-bit latch with its whole trim.
 
-From left to right: a tie column, the fine legs, the output inverter, the coarse legs of side A,
-the core, the coarse legs of side B and a tie column. The trim legs are vertical NMOS strips whose
+From left to right: a tie column, the fine legs, the coarse legs of side A, the core, the coarse
+legs of side B, the trim inverters and a tie column. The trim legs are vertical NMOS strips whose
 channels pass under the middle rail, in regions without NWell. The coarse legs of both sides and
 the core are drawn once for side A and once as its mirror image, so that their device layers are
-mirror images about the core's axis. The cell ties its own wells, since no tap beside it could
-reach the legs in its middle.
+mirror images about the core's axis; the inverters that split across the axis are halves of one
+device in parallel. The trim lines cross the core on Metal3. The cell ties its own wells, since no
+tap beside it could reach the legs in its middle.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -244,6 +245,16 @@ class Wires:
             long, short = size / 2 + rules.get(end), size / 2 + rules.get(side)
             self.pad(metal, dx, y, long if along else short, short if along else long, along,
                      metal in grow)
+
+    def drains(self, n_row, n_pad, p_row, p_pad, y, along_x=False):
+        """An NMOS pad and the PMOS pad over it joined on Metal2 across the middle rail, from a
+        via at y on the NMOS pad's column to one on the PMOS pad's single contact."""
+        self.column(n_row, n_pad, to_y=y)
+        top = self.column(p_row, p_pad, side_caps=True)[0]
+        self.via1(n_pad.x, y, along_x=along_x)
+        self.via1(p_pad.x, top)
+        self.tail(p_pad.x, top)
+        self.line("Metal2", n_pad.x, y, n_pad.x, top)
 
     def tail(self, dx, y):
         """Metal1 down from a single contact's via, which alone falls short of M1.d."""
@@ -590,16 +601,10 @@ class Core:
         clock_gate = own(nmos, ("MCN",), gate=True)
         self.gate_line(side, clock_gate, n_low, y["top"])
         wires.poly_contact(clock_gate.x, y["top"])
-        clkn = own(nmos, ("CLKN",))
-        wires.column(nmos, clkn, to_y=y["CLKN"])
         clock = self.clock
-        wires.column(clock, clock.pad("CLKN"), side_caps=True)
+        wires.drains(nmos, own(nmos, ("CLKN",)), clock, clock.pad("CLKN"), y["CLKN"],
+                     along_x=True)
         wires.column(clock, clock.pad("VDD"), to_y=vdd, side_caps=True)
-        p_contact = clock.contact_ys(clock.pad("CLKN"))[0]
-        wires.via1(clkn.x, y["CLKN"])
-        wires.via1(clkn.x, p_contact)
-        wires.tail(clkn.x, p_contact)
-        wires.line("Metal2", clkn.x, y["CLKN"], clkn.x, p_contact)
 
         # Gating NAND and its inverter
         nand_n, nand_p = self.nand_n, self.nand_p
@@ -626,13 +631,8 @@ class Core:
         wires.line("Metal2", da_n.x, da_p_y, da_p.x, da_p_y)
         wires.via1(da_p.x, da_p_y)
         wires.tail(da_p.x, da_p_y)
-        dan_n, dan_p = nand_n.pad("DAN"), nand_p.pad("DAN")
-        wires.column(nand_n, dan_n, to_y=y["DAN"])
-        dan_p_y = wires.column(nand_p, dan_p, side_caps=True)[0]
-        wires.via1(dan_n.x, y["DAN"], along_x=False)
-        wires.via1(dan_n.x, dan_p_y)
-        wires.tail(dan_n.x, dan_p_y)
-        wires.line("Metal2", dan_n.x, y["DAN"], dan_n.x, dan_p_y)
+        dan_n = nand_n.pad("DAN")
+        wires.drains(nand_n, dan_n, nand_p, nand_p.pad("DAN"), y["DAN"])
 
         # NOR latch and the output inverter's half
         latch_n, latch_p = self.latch_n, self.latch_p
@@ -659,13 +659,7 @@ class Core:
         wires.poly_contact(buffer.x, y["top"])
         reset_gate = latch_n.gate("MSA2")
         wires.poly_contact(reset_gate.x, y["top"])
-        q_n, q_p = latch_n.pad("Q"), latch_p.pad("Q")
-        wires.column(latch_n, q_n, to_y=y["QV"])
-        q_p_y = wires.column(latch_p, q_p, side_caps=True)[0]
-        wires.via1(q_n.x, y["QV"], along_x=False)
-        wires.via1(q_n.x, q_p_y)
-        wires.tail(q_n.x, q_p_y)
-        wires.line("Metal2", q_n.x, y["QV"], q_n.x, q_p_y)
+        wires.drains(latch_n, latch_n.pad("Q"), latch_p, latch_p.pad("Q"), y["QV"])
 
     def metal3_levels(self):
         """Metal3 tracks over the core: QN, QI and Q along the top, then the trim lines."""
@@ -768,13 +762,7 @@ class TrimInverters:
             wires.column(n, source, to_y=0.0)
             wires.column(p, p.pad("VDD"), to_y=vdd, side_caps=True)
             # Output: both drains on Metal2, then Metal3 toward the legs
-            low = min(trimn_tracks.values())
-            wires.column(n, drain, to_y=low)
-            top = wires.column(p, p.pad(f"TRIMN{bit}"), side_caps=True)[0]
-            wires.via1(drain.x, low, along_x=False)
-            wires.via1(drain.x, top)
-            wires.tail(drain.x, top)
-            wires.line("Metal2", drain.x, low, drain.x, top)
+            wires.drains(n, drain, p, p.pad(f"TRIMN{bit}"), min(trimn_tracks.values()))
             wires.via2(drain.x, trimn_tracks[bit])
 
 
