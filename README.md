@@ -45,7 +45,8 @@ signoff/pending lists unmet items, and it lists every cell, row and fault of the
 | gsb_trng_1 | random-bit latch: a cross-coupled pair equalized while CLK is low and released to decide on thermal noise when it rises, a NOR SR latch holding Q, and its whole trim of 6 coarse and 7 fine strength bits | CLK TRIM[12:0] Q VDD VSS | 128.16 x 7.56 | 968.89 |
 
 For comparison, the kit's sg13g2_dfrbpq_1 takes 48.99 um2, so one bit with its share of a tap every
-38.4 um is under half a flip-flop. The areas are signoff's figures from the CI runs recorded below.
+38.4 um is under half a flip-flop, and the random-bit latch with its trim nearly twenty. The areas are
+signoff's figures from the CI runs recorded below.
 
 gsb_pufcell_1 holds one finger of each device in each half, so each device straddles the middle rail.
 The QB side is the mirror image of the Q side on the device layers. Its devices are sg13_lv_nmos and
@@ -149,8 +150,8 @@ rises) or all 1 (Q falls), where the trim alone decides; near balance, in use, a
 resolution time below in addition (doc/characterise.rst).
 
 Signoff's trng bench runs on the extracted cell at every corner and over 200 mismatch samples at typ.
-Its figures, from the CI runs recorded below, stand beside the bench on the schematic before the cell
-was drawn (study/trng/README.md, The bench):
+Its figures, from the CI runs of afc195d recorded below, stand beside the bench on the schematic
+before the cell was drawn (study/trng/README.md, The bench):
 
 | figure | typ | slow | fast |
 | --- | --- | --- | --- |
@@ -205,34 +206,38 @@ pairs TA and TB, GA and GB, and DA and DB.
 
 ## Measured
 
-The times below are from `bash .ci/run` on fresh clones of commit fcd405a, with an empty HOME, on this
+The times below are from `bash .ci/run` on fresh clones of commit afc195d, with an empty HOME, on this
 machine: once held to 2 cores with `taskset -c 0,1` and once to the other 6 cores, side by side. Both
-runs ended SIGNOFF OPEN, with every unmet item on signoff/pending, and the rules check passed on all 68
+runs ended SIGNOFF OPEN, with every unmet item on signoff/pending, and the rules check passed on all 77
 rows.
 
 | step | 6 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package | 18 s | 18 s | 5 min for set-up, tests and rules check |
-| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 137 s | 399 s | 2 + 8 min |
-| `make test`: rules check, pytest, `signoff run` | 400 s | 657 s | |
-| of which pytest (274 tests) | 195 s | 192 s | |
-| of which signoff's faults check | 20 s | 20 s | 5 min |
-| all of .ci/run | 555 s | 1074 s | 60 min |
+| set-up: .venv and the package | 26 s | 26 s | 4 min for set-up, pytest and rules check |
+| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 274 s | 629 s | 2 + 7 min |
+| `make test`: rules check, pytest, `signoff run` | 599 s | 1113 s | |
+| of which pytest (397 tests) | 189 s | 174 s | |
+| of which signoff's logic and spec checks, which run together | 344 s | 882 s | 4 + 25 min |
+| of which signoff's faults check | 12 s | 18 s | 2 min |
+| all of .ci/run | 898 s | 1767 s | 60 min |
 
-signoff does not run the trng bench in CI yet: with no layout of gsb_trng_1, trng_cover and trng_step
-stop at the missing GDS and stand on signoff/pending.
+`make lib` misses its share on 2 cores by 89 s, and stands on signoff/pending. Most of the growth is
+gsb_trng_1's characterisation, 473 s of processor time at three corners, of which the midpoint
+checks take 192 s and added no point at any corner.
 
-Cost of the benches, from `signoff sim` on this machine with one core a run (pufsense timed one corner
-at a time, each on one core, including signoff's own start):
+Cost of the benches on this machine with one core a run (pufread and pufsense from `signoff sim`,
+including signoff's own start; trng from its deck as signoff wrote it, run by ngspice alone):
 
 | bench | runs | cost a run |
 | --- | --- | --- |
 | pufread | every corner, and 200 mismatch samples at typ | 2.8 s, of which 1.3 s loads the models that signoff names |
 | pufsense | every corner | 10.8 s at typ, 10.8 s at slow, 11.7 s at fast |
-| trng, on the CDL | every corner, and 200 mismatch samples at typ | about 2.7 min a corner and 7 s a sample (study/trng/README.md) |
+| trng, on the extracted gsb_trng_1 | every corner, and 200 mismatch samples at typ | 19.5 s at typ, 56.1 s at slow, 21.9 s at fast; 5.1 to 7.1 s a sample in three runs of one sample |
 
-The 2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure),
-gsb_pufsa_1 14.78 fF and gsb_refgen_1 4.31 fF.
+A trng sample costs over the plan's cap of 2.0 s, since the extracted cell holds each of its 253 trim
+legs as its own device; it stands on signoff/pending. The 2-core run's report.json gives
+gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure), gsb_pufsa_1 14.78 fF,
+gsb_refgen_1 4.31 fF and gsb_trng_1 226.2 fF.
 
 ## Documents
 
