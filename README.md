@@ -130,8 +130,9 @@ signoff's abutment check passes the cell beside the kit's cells and ours in ever
 departures from the plan's template are written in the design review table, Table 6.
 
 The coarse legs of both sides and the core between them are drawn once for side A and mirrored for
-side B. `gusset-bits symmetry --cell gsb_trng_1` finds their device layers mirror images about the
-core's axis, and the extracted wiring of TA and TB, GA and GB, and DA and DB equal within 0.11%. The six
+side B. On the cell built at afc195d, `gusset-bits symmetry --cell gsb_trng_1` finds their device
+layers mirror images about the core's axis, and the extracted wiring of TA and TB, GA and GB, and DA
+and DB equal within 0.11%. The six
 TRIM lines cross the core on Metal3, in pairs at equal distances above and below the cross-coupling
 of TA and TB, and CLK has a pin shape on each side of the axis, so that both nodes see the same
 wiring. TRIM[12:6] have their Metal2 pins beside the fine legs' gate contacts, TRIM[5:0] beside the
@@ -171,8 +172,10 @@ figure within 4%.
 
 The controller must hold CLK low for at least 10 ns, since the latch remembers its previous decision
 for a few nanoseconds, and high for at least 5.4 ns at slow, for one decision in a million. It parks
-CLK high between bits, since the cell draws 28.8 uA at typ while CLK is low, and after a change of the
-code it waits some 5 ns, the time that the coarse legs' gates take to settle at slow.
+CLK high between bits, since the cell draws 28.8 uA at typ while CLK is low (the typical Liberty).
+After a change of the code it must wait for the coarse legs' gates to settle: the characteriser's
+capacitance runs find TRIM[5] still drawing charge some nanoseconds after its edge, and take its
+charge over 4.2 ns at typ for that reason (doc/characterise.rst).
 
 ## Commands
 
