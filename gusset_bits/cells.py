@@ -24,7 +24,7 @@ class CellKind:
     name: str                      # the library cell
     defaults: dict = field(default_factory=dict)
     styles: tuple = ()
-    load: str = ""                 # the CDL's load device, whose width follows --load-ratio
+    load: str = ""                 # the CDL's load device, whose finger width follows --load-ratio
 
     @property
     def folder(self):
@@ -118,20 +118,22 @@ def resolve(cell, given, rules):
 def resolve_load(cell, params):
     """The load width for the given load ratio; return (name, parameters).
 
-    The bit line's load is the CDL's load width over the default ratio, so that the width has
-    one source."""
+    The ratio applies to each finger of the load. The bit line's load is the width of one of the
+    CDL's load fingers over the default ratio, so that the width has one source. The parameter
+    load_width is the load's whole width, its finger width times its fingers."""
     ratio = params["load_ratio"]
     if ratio < MIN_LOAD_RATIO:
         raise ParameterError(f"--load-ratio {ratio} is below {MIN_LOAD_RATIO}")
     sizes = spice.devices(spice.read(cell.cdl), cell.name)
     if cell.load not in sizes:
         raise ParameterError(f"{cell.name}: its CDL has no load device {cell.load}")
-    bit_line_load = sizes[cell.load]["w"] / cell.defaults["load_ratio"]
-    width = bit_line_load * ratio
-    if not on_grid(width):
-        raise ParameterError(f"--load-ratio {ratio} gives a load width of {width:.4f} um, "
+    load = sizes[cell.load]
+    bit_line_load = load["w"] / load["ng"] / cell.defaults["load_ratio"]
+    finger = bit_line_load * ratio
+    if not on_grid(finger):
+        raise ParameterError(f"--load-ratio {ratio} gives a load finger of {finger:.4f} um, "
                              f"off the {GRID} um grid")
-    params = dict(params, load_width=round(width / GRID) * GRID)
+    params = dict(params, load_width=round(finger / GRID) * GRID * load["ng"])
     if ratio == cell.defaults["load_ratio"]:
         return cell.name, params
     return f"{cell.name}_r{round(ratio * 100)}", params

@@ -179,7 +179,7 @@ def parser():
     make.add_argument("--fingers", type=int, help="fingers of each device")
     make.add_argument("--style", help="layout style (mirrored)")
     make.add_argument("--load-ratio", type=number,
-                      help="load width over the bit line's load, at least 1.0 (refgen)")
+                      help="width of each load finger over the bit line's load, at least 1.0 (refgen)")
     make.add_argument("--rules", help="rule table (default rules/sg13g2.csv)")
     make.add_argument("--out", default=str(BUILD), help="build folder")
     make.set_defaults(run=build)
