@@ -70,9 +70,12 @@ output edge that the state allows. LOAD carries the column's load, is left open 
 an inout pin with no timing in Liberty (see the design review table, DR-6).
 
 The bit (gsb_pufcell_1) gets RWL_N's capacitance and LBL's capacitance with the driver off (RWL_N
-high), both with a stored 1. The reference (gsb_refgen_1) gets its static power. Both are judged by
-the pufread bench, so signoff does not simulate their Liberty figures again; tests/test_liberty.py
-holds each against an AC analysis or an operating point of the same netlist within 10%.
+high), both with a stored 1. The reference (gsb_refgen_1) gets RE_N's capacitance and its power in
+both states of RE_N: leakage only with RE_N high, and the replica's and load's current with RE_N low.
+Its runs allow 6 ns for VREF to settle after an edge of RE_N, and their energies subtract the current
+of the matching state. Both cells are judged by the pufread bench, so signoff does not simulate their
+Liberty figures again; tests/test_liberty.py holds each against an AC analysis or an operating point of
+the same netlist within 10%, the reference in each state of RE_N.
 
 The random-bit latch
 --------------------

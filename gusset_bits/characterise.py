@@ -147,6 +147,7 @@ class CellPlan:
     rest: dict = field(default_factory=dict)        # pin -> level while another is measured
     three_state: dict = field(default_factory=dict)  # pin -> levels that turn its driver off
     open_pins: tuple = ()                            # pins left open in every run
+    states: tuple = ()         # input states of an unclocked cell's leakage runs, if not only rest
     memory: dict = field(default_factory=dict)       # inner net -> level while the cell holds 1
     evaluated: dict = field(default_factory=dict)    # the same, in addition while CLK is high
     next_state: str = ""
@@ -179,7 +180,11 @@ PUFSA = CellPlan(
 PUFCELL = CellPlan(
     name="gsb_pufcell_1", inputs=("RWL_N",), rest={"RWL_N": 1, "LBL": 0, "Q": 1},
     three_state={"LBL": {"RWL_N": 1}}, memory={"q": 1, "qb": 0})
-REFGEN = CellPlan(name="gsb_refgen_1", output="VREF")
+# RE_N high holds VREF at VSS and the cell draws leakage only; RE_N low draws the replica's and
+# the load's current, and VREF settles for some nanoseconds after RE_N falls.
+REFGEN = CellPlan(
+    name="gsb_refgen_1", inputs=("RE_N",), output="VREF", rest={"RE_N": 1},
+    states=({"RE_N": 1}, {"RE_N": 0}), settling=6.0)
 TAP = CellPlan(name="gsb_tap2h")
 # TRIM all 0 leaves the latch's balance toward TA high, so every decision gives Q = 1, and TRIM
 # all 1 gives Q = 0 (the random-bit study's trim tables). The rest state is the parked one.
@@ -621,6 +626,8 @@ class CellResult:
 def leakage_states(plan):
     """Every legal state of the inputs and the stored output, with its 'when' string."""
     if not plan.clock:
+        if plan.states:
+            return [(dict(state),) for state in plan.states]
         if plan.inputs:
             return [({pin: plan.rest[pin] for pin in plan.inputs},)]
         return [({},)]

@@ -98,6 +98,24 @@ def test_leakage_states_leave_out_history():
             assert state["Q"] == state["BL"] and state["Q"] != state["BLB"]
 
 
+
+def test_reference_leaks_with_the_enable_high_and_low():
+    states = [state for (state,) in characterise.leakage_states(characterise.REFGEN)]
+    assert states == [{"RE_N": 1}, {"RE_N": 0}]
+
+
+def test_a_cell_without_listed_states_leaks_at_rest_only():
+    states = [state for (state,) in characterise.leakage_states(characterise.PUFCELL)]
+    assert states == [{"RWL_N": 1}]
+
+
+def test_reference_energies_take_the_enabled_current_while_re_n_is_low():
+    result = characterise.CellResult(characterise.REFGEN, characterise.corners()[0], 1.0)
+    result.standing = [({"RE_N": 1}, -1e-12), ({"RE_N": 0}, -4.5e-5)]
+    assert characterise.standing_current(result, {"RE_N": 0}) == -4.5e-5
+    assert characterise.standing_current(result, {"RE_N": 1}) == -1e-12
+
+
 # Corners and the kit's conventions
 def test_corners_come_from_the_specification():
     names = [corner.name for corner in characterise.corners()]

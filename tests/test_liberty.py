@@ -213,11 +213,23 @@ def test_bit_pins_are_not_exchanged(tmp_path):
     assert abs(word_line - bit_line) > AGREE * max(word_line, bit_line)
 
 
-@pytest.mark.parametrize("plan", [PUFCELL, REFGEN], ids=lambda plan: plan.name)
-def test_static_power_against_an_operating_point(plan, tmp_path):
+def test_static_power_against_an_operating_point(tmp_path):
     corner = CORNERS[0]
-    liberty_value = float(cell(corner, plan.name)["cell_leakage_power"])
-    assert operating_point_power(bench_for(plan, corner), tmp_path) == pytest.approx(liberty_value, rel=AGREE)
+    liberty_value = float(cell(corner, PUFCELL.name)["cell_leakage_power"])
+    assert operating_point_power(bench_for(PUFCELL, corner), tmp_path) == pytest.approx(liberty_value, rel=AGREE)
+
+
+@pytest.mark.parametrize("enable", [1, 0], ids=["RE_N high", "RE_N low"])
+def test_reference_power_in_each_state_against_an_operating_point(enable, tmp_path):
+    """The reference draws leakage only with RE_N high and its replica's and load's current with
+    RE_N low; each state's Liberty value must agree with an operating point in that state."""
+    corner = CORNERS[0]
+    when = "RE_N" if enable else "!RE_N"
+    values = [float(group["value"]) for group in cell(corner, REFGEN.name).get_groups("leakage_power")
+              if unquoted(group["when"]) == when]
+    assert len(values) == 1, when
+    power = operating_point_power(bench_for(REFGEN, corner), tmp_path, {"RE_N": enable})
+    assert power == pytest.approx(values[0], rel=AGREE)
 
 
 @pytest.mark.parametrize("name", ["gsb_pufcell_1", "gsb_pufsa_1", "gsb_refgen_1", "gsb_tap2h", "gsb_trng_1"])
