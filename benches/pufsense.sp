@@ -2,12 +2,18 @@
 * Each column is eight gsb_pufcell_1 on one bit line with its wiring, read by a gsb_pufsa_1 whose
 * LOAD is the column's one load. All four BLB inputs share one gsb_refgen_1, and the four latches
 * are clocked together, so their kickback adds up on VREF. Two columns store 1 and two store 0 in
-* row 0; each latch starts out holding the other value, so every Q must move.
+* row 0; each latch starts out holding the other value, so every Q must move. RE_N starts high,
+* which holds VREF at VSS, and falls 10 ns before CLK rises, as the block lowers it a clock ahead,
+* so the read includes VREF's settling. Stored values are set with .ic: the read bits' far nodes
+* QB only, so that the operating point finds each bit line's read level, and both nodes of every
+* other bit. Each read bit's state at the end of the run is printed as 1 or 0, or as 0.5 when
+* neither of its nodes leads the other by half the supply.
 
 * Eight double-height rows of Metal2 at 0.169121 fF/um, the flow platform's set_layer_rc value
 .param row_pitch = 7.56
 .param wire_cap = {8 * row_pitch * 0.169121e-15}
-.param clock_at = 0.1n
+.param enable_at = 0.1n
+.param clock_at = 10.1n
 .param clock_slew = 0.0966n
 
 VVDD vdd 0 {vdd}
@@ -15,6 +21,7 @@ VVSS vss 0 0
 VSEL sel 0 0
 VOFF off 0 {vdd}
 * Straight clock ramp; 0.0966 ns between 20% and 80%, the kit's second slew
+VREN ren 0 pwl(0 {vdd} {enable_at} {vdd} {enable_at + clock_slew / 0.6} 0)
 VCLK clk 0 pwl(0 0 {clock_at} 0 {clock_at + clock_slew / 0.6} {vdd})
 
 * column one1, row 0 stores 1
@@ -69,17 +76,17 @@ Cwire_zero2 bl_zero2 vss {wire_cap}
 Xlatch_zero2 bl_zero2 vref clk bl_zero2 q_zero2 vdd vss gsb_pufsa_1
 Cload_zero2 q_zero2 vss 23.4f
 
-Xreference vref vdd vss gsb_refgen_1
+Xreference ren vref vdd vss gsb_refgen_1
 
-.nodeset v(xone10.q)={vdd} v(xone10.qb)=0 v(xone11.q)=0 v(xone11.qb)={vdd} v(xone12.q)=0 v(xone12.qb)={vdd}
+.ic v(xone10.qb)=0 v(xone11.q)=0 v(xone11.qb)={vdd} v(xone12.q)=0 v(xone12.qb)={vdd}
 + v(xone13.q)=0 v(xone13.qb)={vdd} v(xone14.q)=0 v(xone14.qb)={vdd} v(xone15.q)=0 v(xone15.qb)={vdd}
-+ v(xone16.q)=0 v(xone16.qb)={vdd} v(xone17.q)=0 v(xone17.qb)={vdd} v(xone20.q)={vdd} v(xone20.qb)=0
++ v(xone16.q)=0 v(xone16.qb)={vdd} v(xone17.q)=0 v(xone17.qb)={vdd} v(xone20.qb)=0
 + v(xone21.q)=0 v(xone21.qb)={vdd} v(xone22.q)=0 v(xone22.qb)={vdd} v(xone23.q)=0 v(xone23.qb)={vdd}
 + v(xone24.q)=0 v(xone24.qb)={vdd} v(xone25.q)=0 v(xone25.qb)={vdd} v(xone26.q)=0 v(xone26.qb)={vdd}
-+ v(xone27.q)=0 v(xone27.qb)={vdd} v(xzero10.q)=0 v(xzero10.qb)={vdd} v(xzero11.q)={vdd} v(xzero11.qb)=0
++ v(xone27.q)=0 v(xone27.qb)={vdd} v(xzero10.qb)={vdd} v(xzero11.q)={vdd} v(xzero11.qb)=0
 + v(xzero12.q)={vdd} v(xzero12.qb)=0 v(xzero13.q)={vdd} v(xzero13.qb)=0 v(xzero14.q)={vdd} v(xzero14.qb)=0
 + v(xzero15.q)={vdd} v(xzero15.qb)=0 v(xzero16.q)={vdd} v(xzero16.qb)=0 v(xzero17.q)={vdd} v(xzero17.qb)=0
-+ v(xzero20.q)=0 v(xzero20.qb)={vdd} v(xzero21.q)={vdd} v(xzero21.qb)=0 v(xzero22.q)={vdd} v(xzero22.qb)=0
++ v(xzero20.qb)={vdd} v(xzero21.q)={vdd} v(xzero21.qb)=0 v(xzero22.q)={vdd} v(xzero22.qb)=0
 + v(xzero23.q)={vdd} v(xzero23.qb)=0 v(xzero24.q)={vdd} v(xzero24.qb)=0 v(xzero25.q)={vdd} v(xzero25.qb)=0
 + v(xzero26.q)={vdd} v(xzero26.qb)=0 v(xzero27.q)={vdd} v(xzero27.qb)=0
 .ic v(xlatch_one1.qi)=0 v(xlatch_one1.qn)={vdd} v(xlatch_one2.qi)=0 v(xlatch_one2.qn)={vdd}
@@ -87,10 +94,11 @@ Xreference vref vdd vss gsb_refgen_1
 
 .control
 set num_threads=1
-tran 5p 2n
+* Steps up to 25 ps while VREF settles cost a third of 5 ps ones and move CLK to Q by under 2 ps.
+tran 5p 12n 0 25p
 let half = v(vdd)[0] / 2
-let start = 0.09n
-let settled = 1.95n
+let start = 10.09n
+let settled = 11.95n
 meas tran vref_v find v(vref) at=$&start
 meas tran vbl1_v find v(bl_one1) at=$&start
 meas tran vbl0_v find v(bl_zero1) at=$&start
@@ -130,5 +138,21 @@ let gap_zero_mv = gap_zero_min * 1000
 echo "gap_one_min_mv = $&gap_one_mv"
 echo "gap_zero_min_mv = $&gap_zero_mv"
 echo "vbl0_v = $&vbl0_v"
+meas tran one1_q find v(xone10.q) at=$&settled
+meas tran one1_qb find v(xone10.qb) at=$&settled
+let state_one1 = 0.5 + 0.5 * (((one1_q - one1_qb) gt half) - ((one1_qb - one1_q) gt half))
+echo "state_one1 = $&state_one1"
+meas tran one2_q find v(xone20.q) at=$&settled
+meas tran one2_qb find v(xone20.qb) at=$&settled
+let state_one2 = 0.5 + 0.5 * (((one2_q - one2_qb) gt half) - ((one2_qb - one2_q) gt half))
+echo "state_one2 = $&state_one2"
+meas tran zero1_q find v(xzero10.q) at=$&settled
+meas tran zero1_qb find v(xzero10.qb) at=$&settled
+let state_zero1 = 0.5 + 0.5 * (((zero1_q - zero1_qb) gt half) - ((zero1_qb - zero1_q) gt half))
+echo "state_zero1 = $&state_zero1"
+meas tran zero2_q find v(xzero20.q) at=$&settled
+meas tran zero2_qb find v(xzero20.qb) at=$&settled
+let state_zero2 = 0.5 + 0.5 * (((zero2_q - zero2_qb) gt half) - ((zero2_qb - zero2_q) gt half))
+echo "state_zero2 = $&state_zero2"
 .endc
 .end

@@ -1,7 +1,8 @@
 import re
 import subprocess
+from pathlib import Path
 
-from conftest import need, run_cli, signoff_extract
+from conftest import ROOT, need, run_cli, signoff_extract
 
 CELLS = {"pufcell": "gsb_pufcell_1", "pufsa": "gsb_pufsa_1", "refgen": "gsb_refgen_1"}
 
@@ -25,3 +26,40 @@ def test_swapped_latch_inputs_read_wrong_values(project_copy):
     found = re.findall(r"\bread_ok=([-0-9.eE+]+)", result.stdout)
     assert found, result.stdout + result.stderr
     assert [float(value) for value in found] == [0.0]
+
+
+def sim(config, bench, corner="typ_1p20V_25C"):
+    """Figures of one nominal run of bench at corner by `signoff sim`, from the run's own log,
+    since signoff's summary line shortens a long list of figures."""
+    need("signoff")
+    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner,
+                             "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0 and f"{bench} {corner}:" in result.stdout, result.stdout + result.stderr
+    log = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / corner / "run.log"
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = ([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$", log.read_text(), re.M)}
+
+
+def test_read_bits_end_in_the_states_that_were_set():
+    figures = sim("signoff/gusset.toml", "pufread")
+    assert (figures["state_one"], figures["state_zero"]) == (1.0, 0.0)
+    figures = sim("signoff/gusset.toml", "pufsense")
+    assert [figures[f"state_{column}"] for column in ("one1", "one2", "zero1", "zero2")] == [1, 1, 0, 0]
+
+
+def test_reference_held_off_reads_wrong(tmp_path):
+    """With RE_N held high the load holds VREF at VSS, so the stored-0 columns read against
+    equal levels and the read must fail."""
+    deck = (ROOT / "benches" / "pufsense.sp").read_text()
+    enable = re.search(r"^VREN ren 0 .*$", deck, re.M)
+    assert enable, "pufsense has no RE_N source"
+    held = tmp_path / "pufsense_held.sp"
+    held.write_text(deck[:enable.start()] + "VREN ren 0 {vdd}" + deck[enable.end():])
+    config = tmp_path / "held.toml"
+    config.write_text(f'include = "{ROOT}/signoff/gusset.toml"\n'
+                      "[[bench]]\n"
+                      'name = "pufsense_held"\n'
+                      f'deck = "{held}"\n'
+                      'may_fail = ["delay_one1", "delay_one2", "delay_zero1", "delay_zero2"]\n')
+    figures = sim(config, "pufsense_held")
+    assert figures["read_ok"] == 0
