@@ -6,8 +6,8 @@ DR-20) into the project. Each row gives the failing case, the severity that the 
 in the plan or the reason for none, and the test or run that covers it. Where no test covers a row yet,
 the row names the step of the plan's Order of work that will cover it. Further tables hold the findings
 of the plan's second and third reviews, of the review of the sense latch's LOAD pin, of the review of
-the random-bit latch and of the review of its drawing. All tables are kept up to date as parts are
-built.
+the random-bit latch, of the review of its drawing, of the plan's fourth review and of the review of
+the reference's scaling. All tables are kept up to date as parts are built.
 
 Findings of the design review
 -----------------------------
@@ -114,7 +114,8 @@ Findings of the design review
        CDL size, and a test checks that the patched copy builds.
      - The guard in gusset_bits/cells.py, run by gusset-bits build --cell refgen --load-ratio R.
        Tests in tests/test_refgen.py: test_refused_ratio_gives_one_line_and_writes_nothing (0.995
-       refused) and test_variant_carries_its_load (1.0 builds gsb_refgen_1_r100 with ML at 0.3 um).
+       refused) and test_variant_carries_its_load (1.0 builds gsb_refgen_1_r100 with ML's three
+       fingers at 0.3 um).
        The fault patch and its test come with step 6, gsb_tamper_1 (not built yet).
    * - DR-9
      - One configuration with all cells never reaches PASS at the first release
@@ -274,7 +275,7 @@ run from its run.sh; study/read_path holds the schematic decks that sized the re
      - Rows sense_read and sense_delay from the pufsense bench at every corner; saoffset ramps about
        VREF; the controller reads Q one clock later.
      - benches/pufsense.sp, run by signoff's spec check: four columns clocked together read their
-       stored values at every corner (read_ok 1) with clk_q_ns 0.466, 0.744 and 0.304 ns at typ,
+       stored values at every corner (read_ok 1) with clk_q_ns 0.461, 0.726 and 0.306 ns at typ,
        slow and fast. gsb_pufsa_1 has a PMOS input pair for these levels (study/read_path). The
        test test_swapped_latch_inputs_read_wrong_values in tests/test_pufsense.py applies the BL/BLB
        fault to a copy and sees read_ok 0. saoffset comes with step 4 and the controller with step 5.
@@ -319,11 +320,12 @@ run from its run.sh; study/read_path holds the schematic decks that sized the re
      - high
      - pufsense runs four latches on one extracted VREF, and gsb_refgen_1 holds a reservoir on VREF
        sized by that bench.
-     - study/read_path sense.sp sized the reservoir at 4.0/1.0 um (with 0.15 um the stored-1 read
-       took 1.17 ns at ss). On the extracted cells pufsense lifts VREF by 139, 125 and 158 mV at typ,
-       slow and fast and reads every value. pufread takes its stored-1 margin during the kickback of
-       four latches: read_margin_high 235 mV at slow, read_margin_mean 245 mV and read_margin_sigma
-       28.3 mV over 200 samples.
+     - study/read_path sense.sp sized the first reservoir at 4.0/1.0 um (with 0.15 um the stored-1
+       read took 1.17 ns at ss). The reference is now three units with 12 um2 of reservoir (Table 8).
+       On the extracted cells pufsense lifts VREF by 63, 57 and 71 mV at typ, slow and fast and reads
+       every value. pufread takes both margins during the kickback of four latches: read_margin_high
+       307 mV and read_margin_low 284 mV at slow; read_margin_mean and read_margin_sigma over 200
+       samples are in the README.
    * - R3-2
      - The spec rows' share of CI was about 8 times too small, and a slow ramp was the costly way to
        find an offset.
@@ -565,6 +567,159 @@ Activ under the rails, pins on Metal1 or Metal2) does not yet say so.
      - The departures are written above and in the README; the block's floorplan must place the cell
        and its neighbours' taps by script.
      - The plan's text is not the project's to change; the block stands on signoff/pending.
+
+Findings of the fourth review
+-----------------------------
+
+Table 7 holds the findings of the plan's fourth review (R4-1 to R4-5), which ran the landed read path
+outside the specification's corners. The figures come from `signoff sim signoff/readpath.toml` on the
+drawn cells of the change that built the fixes. signoff/readpath.toml adds the kit's skewed sections sf
+and fs at each corner's supply and temperature, and 1.08 V at -40 C for ss, sf and fs, to the
+specification's three corners. The README gives the full table.
+
+.. list-table:: Table 7. Findings R4-1 to R4-5
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - With .nodeset, gmin stepping settled every bit between its states at fs (Q = QB near 0.5 V),
+       so pufread's stored 1 read as a miss of -258 to -397 mV at the three fs points.
+     - high
+     - pufread and pufsense set the stored values with .ic, on the read bits' far node QB and on both
+       nodes of every other bit, with the word lines as in use, and print each read bit's state at the
+       end of the run. Forcing Q of a read bit as well would start its bit line at the rail's level,
+       0.2 V above its read level at typ, so Q is left to the operating point.
+     - tests/test_pufsense.py: at typ, pufread and pufsense print every read bit's state as it was
+       set. At all twelve points of signoff/readpath.toml every state holds.
+   * - R4-2
+     - The spec rows' share of CI does not close at the first per-sample caps.
+     - high
+     - Caps a sample on one core: pufread 2.0 s and the other benches as they are built. pufread
+       starts with RE_N low, and only pufsense includes VREF's settling.
+     - pufread costs 2.4 to 2.6 s a sample on one core (ngspice alone, best of six runs), over its cap;
+       it stands on signoff/pending with its cause. The other benches' caps come with their steps.
+   * - R4-3
+     - At fs, 1.08 V, -40 C the stored-1 margin with four latches' kickback was 68 mV nominal, and
+       under mismatch 7 of 60 samples fell under 50 mV.
+     - medium
+     - The cause is the kickback: four latch inputs lifted VREF by 136 mV in a read against 81 mV on a
+       bit line. gsb_refgen_1 became three units (Table 8), which brings VREF's kick down to 58 mV.
+       pufread's stored-0 margin is now also taken during the kickback, as the stored-1 margin is.
+     - 200 samples at fs, 1.08 V, -40 C, the worst of the twelve points: margin_mv mean 120.5 mV,
+       sigma 11.3 mV, least 74.9 mV; at ss, 1.08 V, -40 C mean 125.5 mV, sigma 6.7 mV, least
+       85.7 mV (the README).
+   * - R4-4
+     - A decoupling capacitor cannot remove a data-dependent dip at the random-bit latch.
+     - medium
+     - No data-dependent switching on the latch's decision edge; gsb_trngcap_1 only smooths the
+       latch's own draw.
+     - The block's controller and the run beside a switching flip-flop come with the block and
+       gsb_trngcap_1; on signoff/pending.
+   * - R4-5
+     - At sf, 1.08 V, 125 C the stored-1 read took 1.55 ns, over sense_delay's 1.0 ns.
+     - low
+     - The block's SDC takes the worst sense delay of the locked and skewed runs. The three-unit
+       reference takes the read from 1.64 to 1.18 ns; the rest is the PMOS input pair's small gate
+       drive with VREF at 0.65 V and VBL1 at 0.84 V on a 1.08 V supply, which the latch must fix in a
+       change of its own.
+     - pufsense at the twelve points: 1.175 ns at sf, 1.08 V, 125 C, the only point over 1.0 ns, and
+       1.001 to 1.464 ns over 200 mismatch samples there, every value read correctly. The block's
+       SDC takes 1.464 ns; the miss is on signoff/pending.
+
+Review of the reference's scaling
+---------------------------------
+
+Making gsb_refgen_1 three units changes the plan's reference, so a second reviewer read the proposal,
+with its nominal runs of one, two and three units, before it was drawn, and ran 60 to 200 paired
+mismatch samples of its own on hand-edited netlists. Table 8 holds the findings.
+
+.. list-table:: Table 8. Findings on the reference's scaling
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S-1
+     - Under mismatch the stored-1 margin's spread comes from the bit line, not the reference:
+       sigma(VBL1) was 19.7 mV at fs, 1.08 V, -40 C for one, two or three units alike.
+     - high
+     - None in the reference. The bit line's own spread is a property of the bit and the column's
+       load.
+     - The 200-sample run at fs, 1.08 V, -40 C on the drawn cell (R4-3): margin_high sigma 17.9 mV.
+   * - S-2
+     - The stored-1 margin's sigma at typ (28.3 mV over 200 samples with one unit) sits close to
+       read_margin_sigma's 30 mV, and the bit line sets most of it.
+     - high
+     - Three units take about 8% off it in the reviewer's paired samples. No size of reference removes
+       the rest. Since pufread now takes the stored-0 margin during the kickback too (S-4), margin_mv is
+       the smaller of two margins, and at typ it is mostly the stored-0 margin, whose spread is VREF's.
+     - signoff's spec check over 200 samples at typ: read_margin_mean 305.9 mV and read_margin_sigma
+       13.5 mV. The stored-1 margin alone, from the same samples' logs, has a sigma of 25.6 mV.
+   * - S-3
+     - Two units would give most of the gain at two thirds of the added area and current.
+     - medium
+     - Three units were kept for the balanced kickback (both dynamic margins 127 and 128 mV at fs,
+       1.08 V, -40 C) and the faster read at sf.
+     - The study's nominal runs of one, two and three units (doc/read_path.rst).
+   * - S-4
+     - With VREF's kick smaller, the stored 0 carries the kickback, while pufread's margin_low was
+       static.
+     - medium
+     - pufread takes margin_low as the least VREF - VBL0 from the edge until the latches decide.
+     - benches/pufread.sp; read_margin_low in signoff's spec check.
+   * - S-5
+     - The tamper sensor's reference reuses "the pull-up path against a load 1.5 times wider"; three
+       units would triple its current, and the load-ratio fault would then have to change three
+       fingers.
+     - medium
+     - The tamper sensor's reference is one unit, and its fault patches the sensor's own load.
+     - gsb_tamper_1 and its fault come with step 6; on signoff/pending.
+   * - S-6
+     - The load-ratio variants, the layout's guards and the tests assumed one load finger.
+     - medium
+     - --load-ratio sets the width of each of ML's three fingers, 0.3 um times the ratio.
+     - tests/test_refgen.py: ratios 1.0, 1.5 and 3.2 give 0.9, 1.35 and 2.88 um of load, and the
+       refusals name the finger.
+   * - S-7
+     - One strip sharing VREF pads between units would change the inner fingers' diffusion, and MC
+       drawn as before would take about 120 um2.
+     - medium
+     - Three identical strips with their own end pads; MC as ten fingers of 1.2/1.0 um in both PMOS
+       bands, 90.72 um2 in all.
+     - tests/test_refgen.py: all twelve replica fingers of the default cell and of three variants have
+       the bit's w, l, ad, as, pd and ps.
+   * - S-8
+     - The slow stored-1 read at sf, 1.08 V, 125 C is not fixed by the reference.
+     - medium
+     - Listed; the block's SDC takes the worst sense delay.
+     - As R4-5.
+   * - S-9
+     - One minimum Metal1 wire carrying the three units' 235 uA at fast would pass the kit's Metal1
+       limit of 1 mA/um.
+     - low
+     - Each unit has its own VDD and VSS wires; the VREF straps carrying all three units' current
+       are two Metal2 widths wide.
+     - The drawn cell. No check of current density was run.
+   * - S-10
+     - The plan quotes the reference's enable time and current for one unit.
+     - low
+     - The README gives the three-unit figures at every point. The plan's text is not the project's
+       to change.
+     - benches/refgen.sp at the twelve points (the README).
+   * - S-11
+     - Mismatch runs on netlists with m = 3 would understate the reference's spread, since the kit
+       draws width and length once a device.
+     - low
+     - Mismatch runs only on the extracted drawn cell, whose fingers are separate devices.
+     - The 200-sample runs of R4-3.
 
 Open rows
 ---------

@@ -35,6 +35,22 @@ section III), rebuilt from 1.2 V devices.
      - supply
      - the template's rails
 
+.. list-table:: Ports of gsb_refgen_1
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - RE_N
+     - input
+     - low while the block reads; high holds VREF at VSS and stops the reference's current
+   * - VREF
+     - output
+     - the reference level, joined to every latch's BLB
+   * - VDD, VSS
+     - supply
+     - the template's rails
+
 Operation
 ---------
 
@@ -42,7 +58,8 @@ While the word line RWL_N of one row is low, a bit that stores 1 pulls the bit l
 transfer gate against the load, to a ratioed level. A bit that stores 0 leaves the line at the load's
 0 V, and the read cannot flip either bit. The reference copies the bit's pull-up path, both PMOS on,
 against a load 1.5 times wider, so VREF lies between the two levels and tracks process, supply and
-temperature with them.
+temperature with them. The block lowers RE_N at least 10 ns before the first row's read and raises it
+after the last, since the reference draws its current only while RE_N is low.
 
 While CLK is low the latch's StrongARM stage resets its outputs ON and OP and its inner nodes X1 and X2
 to VSS, and the NOR SR latch holds Q. When CLK rises the PMOS tail turns on, the input with the lower
@@ -84,8 +101,45 @@ tests/test_pelgrom.py reads the coefficients from the kit and the sizes from bot
 the ratio. The Monte Carlo benches of step 4 measure both offsets.
 
 The load's size came from a schematic sweep (study/read_path): 0.3/1.0 um gives the largest smaller
-margin at all three corners. The reference's reservoir, a PMOS of 4.0/1.0 um with its gate on VREF,
-came from the same study with four latches clocked together on one VREF.
+margin at all three corners. The reference's reservoir, a PMOS with its gate on VREF, came from the same
+study with four latches clocked together on one VREF, at first 4.0/1.0 um on one unit of the reference.
+
+Runs at 1.08 V and -40 C then showed the four latches' kickback lifting VREF by 136 mV in a read against
+81 mV on a bit line, which left 68 mV of stored-1 margin at fs (the plan's fourth review, R4-3). A larger
+reservoir alone settles too slowly: at three times its size the enable time reaches 17.4 ns at sf,
+1.08 V, 125 C, past the block's 10 ns. gsb_refgen_1 is therefore three units of the reference in
+parallel, each the bit's pull-up path against a load 1.5 times the column's, with 12 um2 of reservoir.
+VREF keeps its level and its time constant, and its kick falls to about a third. In nominal runs on the
+extracted cells, with the reference's netlist edited to one, two and three units:
+
+.. list-table:: Units of the reference
+   :header-rows: 1
+
+   * - units
+     - stored-1 margin at fs, 1.08 V, -40 C (mV)
+     - stored-1 CLK to Q at sf, 1.08 V, 125 C (ns)
+     - enable time at sf, 1.08 V, 125 C (ns)
+     - current with RE_N low at typ (uA)
+   * - 1
+     - 68
+     - 1.64
+     - 7.27
+     - 45
+   * - 2
+     - 118
+     - 1.29
+     - 6.45
+     - 90
+   * - 3
+     - 127
+     - 1.18
+     - 6.17
+     - 135
+
+Three units balance the two dynamic margins at fs, 1.08 V, -40 C (127 and 128 mV, against 69 and
+185 mV with one unit), and a second reviewer's findings on the change are Table 8 of the design review
+table. The read at sf, 1.08 V, 125 C stays over 1.0 ns because the PMOS input pair sees VREF at 0.65 V
+and VBL1 at 0.84 V on a 1.08 V supply, so its gate drive is small whatever VREF's kick.
 
 The load sits on its own pin because it draws DC current while the bit line is high. signoff measures a
 pin's capacitance as charge over swing, and on BL with the load it found 0.21 to 2.17 fF at typ, less
@@ -102,11 +156,22 @@ Checks
      - how
    * - function and timing at full swing
      - signoff's logic and arcs checks on the Liberty files at every corner
-   * - read margins, static and with kickback
+   * - read margins with kickback
      - benches/pufread.sp: read_margin_high and read_margin_low at every corner, read_margin_mean and
-       read_margin_sigma over 200 samples
+       read_margin_sigma over 200 samples; RE_N low throughout
    * - reads at the real levels
-     - benches/pufsense.sp: sense_read and sense_delay at every corner
+     - benches/pufsense.sp: sense_read and sense_delay at every corner; RE_N falls 10 ns before CLK
+       rises, so the read includes VREF's settling
+   * - stored values
+     - both benches set them with .ic and print each read bit's state at the end of the run;
+       tests/test_pufsense.py holds the states at typ
+   * - the reference held off
+     - tests/test_pufsense.py: pufsense with RE_N held high must read wrong (read_ok 0)
+   * - the reference's enable time and current
+     - benches/refgen.sp, run by `signoff sim`; no row of the specification binds it
+   * - points outside the specification's corners
+     - signoff/readpath.toml adds sf and fs at each corner's supply and temperature, and 1.08 V at
+       -40 C for ss, sf and fs, for `signoff sim`
    * - BL and BLB exchanged
      - the [[fault]] pufsa_bl_blb_swapped fails signoff's logic check; tests/test_pufsense.py sees
        pufsense's read_ok go to 0 on the same fault

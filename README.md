@@ -40,7 +40,7 @@ signoff/pending lists unmet items, and it lists every cell, row and fault of the
 | --- | --- | --- | --- | --- |
 | gsb_pufcell_1 | PUF bit: cross-coupled pair read through a PMOS transfer gate onto LBL, a dummy PMOS on QB | RWL_N LBL VDD VSS | 2.88 x 7.56 | 21.77 |
 | gsb_pufsa_1 | sense latch: a StrongARM stage with a PMOS input pair, a NOR SR latch holding Q while CLK is low, and the column's bit-line load on its own pin LOAD | BL BLB CLK LOAD Q VDD VSS | 7.20 x 7.56 | 54.43 |
-| gsb_refgen_1 | read reference: the bit's pull-up path with both PMOS on, against a load NMOS 1.5 times the bit line's load, with a reservoir PMOS capacitor on VREF | VREF VDD VSS | 4.80 x 7.56 | 36.29 |
+| gsb_refgen_1 | read reference: three copies of the bit's pull-up path, whose transfer gates RE_N drives, against a load NMOS 1.5 times the bit line's load for each, with a reservoir PMOS capacitor on VREF | RE_N VREF VDD VSS | 12.00 x 7.56 | 90.72 |
 | gsb_tap2h | n-tap to VDD under the middle rail, substrate taps to VSS under both outer rails | VDD VSS | 0.96 x 7.56 | 7.26 |
 | gsb_trng_1 | random-bit latch: a cross-coupled pair equalized while CLK is low and released to decide on thermal noise when it rises, a NOR SR latch holding Q, and its whole trim of 6 coarse and 7 fine strength bits | CLK TRIM[12:0] Q VDD VSS | 128.16 x 7.56 | 968.89 |
 
@@ -79,36 +79,85 @@ review table, DR-6).
 Both columns come from the typical Liberty files, ours (lib/) and the kit's. The latch's falling Q is the
 slower edge because it passes two NOR gates in turn. Liberty judges the latch at full swing, as signoff
 checks it. At the column's real levels, four latches clocked together on one reference (the pufsense
-bench, below) give a CLK to Q of 0.466 ns at typ, 0.744 ns at slow and 0.304 ns at fast, the slower of
-the two stored values, into 23.4 fF with a 97 ps clock. The block's timing uses these.
+bench, below) give a CLK to Q of 0.461 ns at typ, 0.726 ns at slow and 0.306 ns at fast, the slower of
+the two stored values, into 23.4 fF with a 97 ps clock. The block's timing takes the worst of these and
+of the skewed runs below.
 
-gsb_refgen_1 draws its replica of the bit's pull-up path as one strip in the lower PMOS band, with pads
-VREF, X, VDD, X and VREF: two fingers of MPT and two of MP1, each 0.15/0.13 um, on the bit's pads and
-pitch. MP1's fingers share the VDD pad as the bit's MP1 shares it with MP2, so the extracted replica
-fingers have the bit's w, l, ad, as, pd and ps. The reservoir MC (4.0/1.0 um) is four fingers of
-1.0 um: one beside the replica and three in the upper PMOS band, on a gate line through the middle
-rail. The load ML (0.45/1.0 um) lies under it in the lower NMOS band. VREF is a Metal2 pin at
-x = 3.12 um. Both outer rails carry pSD, as the kit's cells do, since a one-site kit cell between two
-cells without it is left with a rail piece under the area of pSD.k.
+gsb_refgen_1 is three units of the reference in parallel. VREF carries four latch inputs where a bit
+line carries one, so the reference needs about three bit lines' worth of capacitance to share their
+kickback evenly, and as much more drive to settle in the same time. Each unit's replica is one strip in
+the lower PMOS band with pads VREF, X, VDD, X and VREF: two fingers of MPT and two of MP1, each
+0.15/0.13 um, on the bit's pads and pitch, so that every extracted replica finger has the bit's w, l,
+ad, as, pd and ps. MP1's gates go to VSS. MPT, the copy of the bit's transfer gate, has its gates on
+RE_N through a second poly bar under the strips. With RE_N low the cell reads as before. With RE_N high
+MPT is off, the load holds VREF at VSS and the cell draws leakage only. Each unit has its own wires to
+VDD and VSS. The load ML is three fingers of 0.45/1.0 um at the lower right, each 1.5 times the column's
+load. The reservoir MC has ten fingers of 1.2/1.0 um, eight in the upper PMOS band and two below the
+middle rail, 12 um2 of gate in all. RE_N is a Metal2 pin at x = 0.72 um and VREF at x = 7.44 um. Both
+outer rails carry pSD, as the kit's cells do, since a one-site kit cell between two cells without it is
+left with a rail piece under the area of pSD.k.
 
 ### Read path
 
 pufread reads a stored 1 and a stored 0 on two columns of eight bits with the latch's load, against
-gsb_refgen_1, with four latches on VREF clocked together. The levels are taken before the clock edge;
-the stored-1 margin is the least difference from the edge until the latches have decided, so it
-includes their kickback on VREF. pufsense reads four columns at once, two storing 1 and two storing 0,
-at their real levels. The rows' figures (margins, CLK to Q) are from `signoff run` in the CI runs
-recorded below, and the levels and VREF's rise from `signoff sim` of both benches on the same commit.
+gsb_refgen_1 with RE_N low, with four latches on VREF clocked together. The levels are taken before the
+clock edge, and each margin is the least difference from the edge until the latches have decided, so
+both include the kickback. pufsense reads four columns at once, two storing 1 and two storing 0, at
+their real levels; RE_N starts high, with VREF at VSS, and falls 10 ns before CLK rises, so its reads
+include VREF's settling. Both benches set the stored values with .ic and print each read bit's state at
+the end of the run. benches/refgen.sp gives the reference's enable time (RE_N's midpoint to VREF within
+5 mV of its final level, with four latch inputs on VREF) and its supply current with RE_N low and high.
 
-| corner | VBL1 (V) | VREF (V) | margin_high, with kickback (mV) | margin_low (mV) | pufsense CLK to Q (ns) | VREF rise in a read (mV) |
-| --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 0.773 | 0.411 | 248 | 411 | 0.466 | 139 |
-| slow_1p08V_125C | 0.708 | 0.370 | 235 | 370 | 0.744 | 125 |
-| fast_1p32V_m40C | 0.848 | 0.458 | 263 | 458 | 0.304 | 158 |
+signoff/readpath.toml adds to the specification's three corners the kit's skewed sections sf and fs at
+each corner's supply and temperature, and 1.08 V at -40 C for ss, sf and fs. The table is from
+`signoff sim signoff/readpath.toml BENCH --samples 0` for pufread, pufsense and refgen on the drawn cells
+of the change that added it, nominal runs without mismatch. Every read bit kept its state at every
+point, and pufsense read every value.
 
-Over 200 mismatch samples at typ the smaller margin has a mean of 245 mV and a sigma of 28.3 mV,
-against the specification's 100 mV and 30 mV. A stored 0 leaves its bit line under 10 uV. The reference
-draws 54 uW at typ (23 uW at slow, 104 uW at fast), its static current through the replica and its load.
+| point | VBL1 (V) | VREF (V) | margin_high (mV) | margin_low (mV) | CLK to Q, stored 1 / stored 0 (ns) | enable time (ns) | current, RE_N low (uA) | current, RE_N high (nA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 0.773 | 0.411 | 328 | 310 | 0.425 / 0.461 | 2.87 | 135.2 | 1.74 |
+| slow_1p08V_125C | 0.708 | 0.370 | 307 | 284 | 0.671 / 0.726 | 5.00 | 64.8 | 0.67 |
+| fast_1p32V_m40C | 0.848 | 0.458 | 354 | 340 | 0.277 / 0.306 | 1.93 | 235.2 | 5.38 |
+| sf_1p20V_25C | 0.889 | 0.545 | 303 | 426 | 0.511 / 0.455 | 4.49 | 147.3 | 2.05 |
+| sf_1p08V_125C | 0.844 | 0.653 | 164 | 534 | 1.175 / 0.557 | 6.13 | 89.5 | 6.31 |
+| sf_1p32V_m40C | 0.953 | 0.479 | 425 | 360 | 0.336 / 0.372 | 2.73 | 208.7 | 1.99 |
+| fs_1p20V_25C | 0.571 | 0.322 | 235 | 234 | 0.412 / 0.470 | 2.19 | 118.7 | 2.07 |
+| fs_1p08V_125C | 0.635 | 0.370 | 242 | 283 | 0.543 / 0.573 | 4.03 | 76.4 | 2.54 |
+| fs_1p32V_m40C | 0.582 | 0.318 | 254 | 226 | 0.324 / 0.379 | 1.49 | 174.5 | 2.10 |
+| ss_1p08V_m40C | 0.353 | 0.188 | 159 | 126 | 0.616 / 0.793 | 1.69 | 78.3 | 0.22 |
+| sf_1p08V_m40C | 0.757 | 0.331 | 392 | 245 | 0.505 / 0.584 | 2.72 | 123.8 | 0.85 |
+| fs_1p08V_m40C | 0.325 | 0.193 | 127 | 128 | 0.502 / 0.623 | 1.44 | 93.2 | 0.76 |
+
+CLK to Q is into 23.4 fF with a 97 ps clock. The reference settles within the block's 10 ns at every
+point, and it draws its current only while RE_N is low, 162 uW at typ. The typical Liberty's leakage
+with RE_N low, 162.2 uW, agrees with the bench's 135.2 uA at 1.2 V, a second simulation of that figure. The smaller margin is least at
+the two cold, low-supply points, and 200 mismatch samples of pufread were run at both
+(`signoff sim signoff/readpath.toml pufread --corner CORNER`, same cells):
+
+| point | margin_mv mean (mV) | sigma (mV) | least (mV) | margin_high sigma (mV) | least margin_high (mV) |
+| --- | --- | --- | --- | --- | --- |
+| fs_1p08V_m40C | 120.5 | 11.3 | 74.9 | 17.9 | 74.9 |
+| ss_1p08V_m40C | 125.5 | 6.7 | 85.7 | 27.8 | 85.7 |
+
+Every sample's margins stay over 50 mV at both points. At fs_1p08V_m40C the goal's formula,
+mean - 4 x rss(sigma, 10 mV), gives 120.5 - 4 x 15.1 = 60.2 mV, over its 50 mV. Note that margin_mv is
+each sample's smaller margin; the stored-1 margin alone has a sigma of 17.9 mV there, which the bit
+line's own spread sets, and no size of reference changes it (the design review table, S-1).
+
+The slowest read of these runs is a stored 1 at sf_1p08V_125C, 1.175 ns nominal, over sense_delay's
+1.0 ns. There the PMOS input pair sees VREF at 0.65 V and VBL1 at 0.84 V on a 1.08 V supply, so its
+gate drive is small. 200 mismatch samples of pufsense at that point
+(`signoff sim signoff/readpath.toml pufsense --corner sf_1p08V_125C --samples 200`) all read correctly,
+with CLK to Q from 1.001 to 1.464 ns and a sigma of 0.101 ns. The block's SDC must therefore take
+1.464 ns, the worst of all runs, for the sense latch's delay; the miss stands on signoff/pending.
+
+At the specification's corners, in the CI runs recorded below, the locked read rows pass: the smaller
+margin over 200 samples at typ has a mean of 305.9 mV and a sigma of 13.5 mV, against the
+specification's 100 mV and 30 mV. Both margins are now taken during the kickback, and the stored-0
+margin, whose spread is VREF's, is the smaller one in 130 of the 200 samples. The stored-1 margin alone,
+read from the same samples' logs, has a mean of 324.3 mV and a sigma of 25.6 mV, which the bit line's
+spread sets (28.3 mV with the reference of one unit). A stored 0 leaves its bit line under 10 uV.
 
 ### Random-bit latch
 
@@ -183,7 +232,7 @@ charge over 4.2 ns at typ for that reason (doc/characterise.rst).
 | --- | --- |
 | `gusset-bits rules check` | proves every row of rules/sg13g2.csv against the kit's DRC deck (doc/rules_check.rst); `make rules` runs it |
 | `gusset-bits build --cell pufcell --l 0.13 --fingers 2 --style mirrored` | the library cell; other values of --l, --w (device width over all fingers) and --fingers give a variant such as gsb_pufcell_1_l150_f2_m, with the hand-written CDL's sizes replaced |
-| `gusset-bits build --cell refgen --load-ratio 1.5` | the reference; another ratio gives a variant such as gsb_refgen_1_r200 for 2.0, whose CDL is the hand-written one with ML's width, 0.3 um times the ratio, put in |
+| `gusset-bits build --cell refgen --load-ratio 1.5` | the reference; another ratio gives a variant such as gsb_refgen_1_r200 for 2.0, whose CDL is the hand-written one with ML's width put in, three fingers of 0.3 um times the ratio |
 | `gusset-bits build --cell pufsa` | the sense latch |
 | `gusset-bits build --cell tap2h` | the tap |
 | `gusset-bits build --cell trng` | the random-bit latch, whose devices come from its CDL |
@@ -196,8 +245,8 @@ charge over 4.2 ns at typ for that reason (doc/characterise.rst).
 `build` refuses, with one line and no file written, a finger under 0.15 um (Act.a), a length under
 0.13 um (Gat.a1 and Gat.a2) or over 10 um (the kit's models), a value off the 0.005 um grid, fingers under 1, an unknown cell or
 style, and a missing PDK_ROOT. The mirrored style draws one or two fingers; more fingers are refused.
-For refgen it refuses a load ratio below 1.0 (1.0 itself builds, DR-8), a ratio that puts ML's width
-off the grid or makes ML too wide to fit under the reservoir (over 3.2), --load-ratio on a cell without a
+For refgen it refuses a load ratio below 1.0 (1.0 itself builds, DR-8), a ratio that puts ML's finger
+width off the grid or makes it too wide to fit under the reservoir (over 3.2), --load-ratio on a cell without a
 load, and --l, --w, --fingers or --style. A missing or unreadable value is refused in one line as well.
 
 The mirror-symmetry check asks exact mirror equality of Activ, GatPoly, pSD, NWell and Cont about the

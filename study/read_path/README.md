@@ -47,5 +47,6 @@ pair, whose overdrive stays large at these levels.
 
 All four latches read their stored values in every run. The kickback of four latches lifts VREF toward
 a stored 1, which slows that read: with the smallest reservoir it takes 1.17 ns at ss, over the 1.0 ns of
-sense_delay. gsb_refgen_1 therefore holds a 4.0/1.0 um reservoir. The pufsense bench repeats this on the
+sense_delay. gsb_refgen_1 therefore held a 4.0/1.0 um reservoir at first; it is now three units of the
+reference with 12 um2 of reservoir, for the reasons that doc/read_path.rst gives. The pufsense bench repeats this on the
 extracted cells at every corner.
