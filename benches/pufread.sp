@@ -5,11 +5,12 @@
 * the block's four columns are: two read the real columns and two read copies of their bit lines.
 * RE_N is low throughout, so VREF starts at its level and the run needs no settling phase.
 * The levels are taken before the clock edge, and each margin is the least difference from the
-* edge until the latches have decided, so that it includes their kickback on VREF and on the
-* bit lines.
-* Stored values are set with .ic, not .nodeset: at fs, gmin stepping otherwise settles every bit
-* between its states. Each read bit's state at the end of the run is printed as 1 or 0, or as
-* 0.5 when neither of its nodes leads the other by half the supply.
+* edge until the latches have decided, so that it includes their kickback on VREF and on the bit
+* lines. Stored values are set with .ic, not .nodeset: at fs, gmin stepping otherwise settles every
+* bit between its states. A read bit gets .ic on its far node QB only, so that the operating point
+* finds its bit line's read level; Q at the rail would start the line 0.2 V high at typ. Each read
+* bit's state at the end of the run is printed as 1 or 0, or as 0.5 when neither of its nodes leads
+* the other by half the supply.
 
 * Eight double-height rows of Metal2 at 0.169121 fF/um, the flow platform's set_layer_rc value
 .param row_pitch = 7.56

@@ -3,7 +3,7 @@
 * LOAD is the column's one load. All four BLB inputs share one gsb_refgen_1, and the four latches
 * are clocked together, so their kickback adds up on VREF. Two columns store 1 and two store 0 in
 * row 0; each latch starts out holding the other value, so every Q must move. RE_N starts high,
-* which holds VREF at VSS, and falls 10 ns before CLK rises, as the block lowers it a clock ahead,
+* which holds VREF at VSS, and falls 10 ns before CLK rises, the least lead that the block gives it,
 * so the read includes VREF's settling. Stored values are set with .ic: the read bits' far nodes
 * QB only, so that the operating point finds each bit line's read level, and both nodes of every
 * other bit. Each read bit's state at the end of the run is printed as 1 or 0, or as 0.5 when
@@ -20,8 +20,8 @@ VVDD vdd 0 {vdd}
 VVSS vss 0 0
 VSEL sel 0 0
 VOFF off 0 {vdd}
-* Straight clock ramp; 0.0966 ns between 20% and 80%, the kit's second slew
 VREN ren 0 pwl(0 {vdd} {enable_at} {vdd} {enable_at + clock_slew / 0.6} 0)
+* Straight clock ramp; 0.0966 ns between 20% and 80%, the kit's second slew
 VCLK clk 0 pwl(0 0 {clock_at} 0 {clock_at + clock_slew / 0.6} {vdd})
 
 * column one1, row 0 stores 1
