@@ -258,38 +258,42 @@ pairs TA and TB, GA and GB, and DA and DB.
 
 ## Measured
 
-The times below are from `bash .ci/run` on fresh clones of commit afc195d, with an empty HOME, on this
+The times below are from `bash .ci/run` on fresh clones of commit 3c1b5ac, with an empty HOME, on this
 machine: once held to 2 cores with `taskset -c 0,1` and once to the other 6 cores, side by side. Both
 runs ended SIGNOFF OPEN, with every unmet item on signoff/pending, and the rules check passed on all 77
 rows.
 
 | step | 6 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package | 26 s | 26 s | 4 min for set-up, pytest and rules check |
-| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 274 s | 629 s | 2 + 7 min |
-| `make test`: rules check, pytest, `signoff run` | 599 s | 1113 s | |
-| of which pytest (397 tests) | 189 s | 174 s | |
-| of which signoff's logic and spec checks, which run together | 344 s | 882 s | 4 + 25 min |
-| of which signoff's faults check | 12 s | 18 s | 2 min |
-| all of .ci/run | 898 s | 1767 s | 60 min |
+| set-up: .venv and the package | 21 s | 20 s | 4 min for set-up, pytest and rules check |
+| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 179 s | 498 s | 2 + 7 min |
+| `make test`: rules check, pytest, `signoff run` | 648 s | 1319 s | |
+| of which pytest (408 tests) | 196 s | 253 s | |
+| of which signoff's logic and spec checks, which run together | 402 s | 1003 s | 4 + 25 min |
+| of which signoff's faults check | 19 s | 23 s | 2 min |
+| all of .ci/run | 848 s | 1837 s | 60 min |
 
-`make lib` misses its share on 2 cores by 89 s, and stands on signoff/pending. Most of the growth is
-gsb_trng_1's characterisation, 473 s of processor time at three corners, of which the midpoint
-checks take 192 s and added no point at any corner.
+`make lib` took 498 s on 2 cores, within its share of 540 s. The same step took 629 s in the run of
+afc195d, with the same characterisation of gsb_trng_1, so runs on this machine spread by about a fifth
+and the margin of 42 s is within that spread. signoff's logic and spec checks took 121 s more on 2 cores
+than in that run; the benches' share of the growth was not split out.
 
-Cost of the benches on this machine with one core a run (pufread and pufsense from `signoff sim`,
-including signoff's own start; trng from its deck as signoff wrote it, run by ngspice alone):
+Cost of the benches on this machine with one core a run, ngspice alone on a deck as signoff wrote it,
+the least of three to six runs (trng from the run of afc195d):
 
-| bench | runs | cost a run |
+| bench | runs in CI | cost a run |
 | --- | --- | --- |
-| pufread | every corner, and 200 mismatch samples at typ | 2.8 s, of which 1.3 s loads the models that signoff names |
-| pufsense | every corner | 10.8 s at typ, 10.8 s at slow, 11.7 s at fast |
+| pufread | every corner, and 200 mismatch samples at typ | 2.4 to 2.6 s a sample |
+| pufsense | every corner | 7.2 s at typ, 7.7 s at slow, 6.3 s at fast |
+| refgen | none; `signoff sim` only | 2.4 s at slow |
 | trng, on the extracted gsb_trng_1 | every corner, and 200 mismatch samples at typ | 19.5 s at typ, 56.1 s at slow, 21.9 s at fast; 5.1 to 7.1 s a sample in three runs of one sample |
 
-A trng sample costs over the plan's cap of 2.0 s, since the extracted cell holds each of its 253 trim
-legs as its own device; it stands on signoff/pending. The 2-core run's report.json gives
-gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure), gsb_pufsa_1 14.78 fF,
-gsb_refgen_1 4.31 fF and gsb_trng_1 226.2 fF.
+A pufread sample costs over the plan's cap of 2.0 s. The bench simulates 341 extracted devices (16 bits
+of 12 fingers, four latches and the three-unit reference), and expanding and parsing the kit's mismatch
+models for them takes about 1.3 s of each run. A trng sample costs over its cap of 2.0 s too, since the
+extracted cell holds each of its 253 trim legs as its own device. Both stand on signoff/pending. The
+2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure),
+gsb_pufsa_1 14.78 fF, gsb_refgen_1 12.83 fF and gsb_trng_1 226.2 fF.
 
 ## Documents
 
