@@ -601,8 +601,8 @@ specification's three corners. The README gives the full table.
      - high
      - Caps a sample on one core: pufread 2.0 s and the other benches as they are built. pufread
        starts with RE_N low, and only pufsense includes VREF's settling.
-     - pufread costs 2.4 to 2.6 s a sample on one core (ngspice alone, best of six runs), over its cap;
-       it stands on signoff/pending with its cause. The other benches' caps come with their steps.
+     - pufread costs 2.5 to 3.0 s a sample on one core (ngspice alone, the least of each of three
+       series of runs), over its cap; it stands on signoff/pending with its cause. The other benches' caps come with their steps.
    * - R4-3
      - At fs, 1.08 V, -40 C the stored-1 margin with four latches' kickback was 68 mV nominal, and
        under mismatch 7 of 60 samples fell under 50 mV.

@@ -20,22 +20,18 @@ def test_swapped_latch_inputs_read_wrong_values(project_copy):
         assert code == 0, err
     code, text = signoff_extract(project_copy, *CELLS.values())
     assert code == 0, text
-    result = subprocess.run(["signoff", "sim", "signoff/gusset.toml", "pufsense",
-                             "--corner", "typ_1p20V_25C"], cwd=project_copy,
-                            capture_output=True, text=True)
-    found = re.findall(r"\bread_ok=([-0-9.eE+]+)", result.stdout)
-    assert found, result.stdout + result.stderr
-    assert [float(value) for value in found] == [0.0]
+    assert sim("signoff/gusset.toml", "pufsense", root=project_copy)["read_ok"] == 0
 
 
-def sim(config, bench, corner="typ_1p20V_25C"):
-    """Figures of one nominal run of bench at corner by `signoff sim`, from the run's own log,
-    since signoff's summary line shortens a long list of figures."""
+def sim(config, bench, corner="typ_1p20V_25C", root=ROOT):
+    """Figures of one nominal run of bench at corner by `signoff sim` in the project at root, from
+    the run's own log, since signoff's summary line shortens a long list of figures."""
     need("signoff")
     result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner,
-                             "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0 and f"{bench} {corner}:" in result.stdout, result.stdout + result.stderr
-    log = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / corner / "run.log"
+                             "--samples", "0"], cwd=root, capture_output=True, text=True)
+    # Exit 1 is a missed row, which a fault's run must give; 2 is a configuration it cannot read.
+    assert result.returncode in (0, 1) and f"{bench} {corner}:" in result.stdout, result.stdout + result.stderr
+    log = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / corner / "run.log"
     return {name: float(value) for name, value in
             re.findall(r"^(\w+) = ([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$", log.read_text(), re.M)}
 

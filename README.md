@@ -279,13 +279,13 @@ and the margin of 42 s is within that spread. signoff's logic and spec checks to
 than in that run; the benches' share of the growth was not split out.
 
 Cost of the benches on this machine with one core a run, ngspice alone on a deck as signoff wrote it,
-the least of three to six runs (trng from the run of afc195d):
+the least of three runs unless the row says otherwise (trng from the run of afc195d):
 
 | bench | runs in CI | cost a run |
 | --- | --- | --- |
-| pufread | every corner, and 200 mismatch samples at typ | 2.4 to 2.6 s a sample |
+| pufread | every corner, and 200 mismatch samples at typ | 2.5 to 3.0 s a sample: the least of each of three series of three to six runs was 2.46, 2.61 and 2.99 s |
 | pufsense | every corner | 7.2 s at typ, 7.7 s at slow, 6.3 s at fast |
-| refgen | none; `signoff sim` only | 2.4 s at slow |
+| refgen | none; `signoff sim` only | 2.4 s at slow, in one run |
 | trng, on the extracted gsb_trng_1 | every corner, and 200 mismatch samples at typ | 19.5 s at typ, 56.1 s at slow, 21.9 s at fast; 5.1 to 7.1 s a sample in three runs of one sample |
 
 A pufread sample costs over the plan's cap of 2.0 s. The bench simulates 341 extracted devices (16 bits
