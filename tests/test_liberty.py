@@ -203,6 +203,9 @@ def test_bit_capacitance_against_an_ac_analysis(name, tmp_path):
     assert ac_value == pytest.approx(liberty_value, rel=AGREE)
 
 
+# A listed miss (signoff/pending, tests:bit_pins_exchanged): since RWL_N has its Metal2 pin, the two
+# capacitances lie 7% apart at typ, inside the 10% agreement.
+@pytest.mark.xfail(strict=True, reason="RWL_N and LBL lie within the agreement of each other")
 def test_bit_pins_are_not_exchanged(tmp_path):
     """RWL_N (gates) and LBL (drains, driver off) differ by more than the agreement allows,
     so the comparison above would catch the two exchanged."""

@@ -36,7 +36,9 @@ def plan(rules, params):
     pad_height = max(pad, finger)
     site = rules.get("template.site_width")
     span = 4 * pitch + pad + 2 * rules.get("template.edge_activ")
-    sites = int(span / site - TOLERANCE) + 1
+    # One site more than the devices need leaves room on Metal2 between LBL and Q for RWL_N's pin,
+    # which a router can reach only there.
+    sites = int(span / site - TOLERANCE) + 2
     axis = sites * site / 2
 
     cont = rules.get("Cnt.a")
@@ -44,16 +46,21 @@ def plan(rules, params):
     m1_space = rules.get("M1.b")
     m1_end = rules.get("M1.c1")
     via_enclosed = rules.get("V1.a") + 2 * rules.get("V1.c")
+    pmos_via_rise = max(via_enclosed / 2, contacts_half(rules, pad_height))
+    word_via_rise = max(via_enclosed / 2, contacts_half(rules, pad))
 
     # NMOS strip clear of the kit's tap strip and of the pSD over it, which a kit cell in the
     # row below brings up to the rail band's edge.
     nmos_bottom = rules.get("template.tapstrip_half_height") + rules.get("template.tapstrip_keepout")
     nmos_channel = rules.get("template.psd_rail_half_height") + rules.get("pSD.j")
     nmos_y = max(nmos_bottom + pad_height / 2, nmos_channel + finger / 2)
-    # PMOS strip as high as the RWL_N contact above it and the pSD enclosure of its gates allow
+    # PMOS strip as high as the RWL_N contact and via above it and the pSD enclosure of its gates
+    # allow. The via's Metal1 clears the rail and the PMOS strip's via pads by M1.b.
     rail_bottom = rules.get("template.vdd_rail_y") - rules.get("template.rail_width") / 2
-    word_line_top = rail_bottom - m1_space - m1_width / 2
-    pmos_y = min(word_line_top - pad / 2 - rules.get("Gat.d") - pad_height / 2,
+    word_line_top = rail_bottom - m1_space - word_via_rise
+    word_line_rise = max(pad_height / 2 + rules.get("Gat.d") + pad / 2,
+                         pmos_via_rise + m1_space + word_via_rise)
+    pmos_y = min(word_line_top - word_line_rise,
                  rules.get("template.psd_low_top") - rules.get("pSD.i") - finger / 2,
                  rules.get("template.psd_low_top") - rules.get("pSD.c") - pad_height / 2)
 
@@ -70,7 +77,7 @@ def plan(rules, params):
         raise DrawError(f"--w {params['w']} leaves no room between the NMOS and PMOS strips")
     if pmos_y - pad_height / 2 < rules.get("template.nwell_bottom") + rules.get("NW.c") - TOLERANCE:
         raise DrawError(f"--w {params['w']} gives a PMOS strip that leaves the NWell band")
-    word_line_y = pmos_y + pad_height / 2 + rules.get("Gat.d") + pad / 2
+    word_line_y = pmos_y + word_line_rise
     return Plan(sites=sites, axis=axis, pitch=pitch, finger=finger, length=length,
                 nmos_y=nmos_y, pmos_y=pmos_y, qb_route_y=qb_route_y,
                 gate_contact_y=gate_contact_y, q_route_y=q_route_y, word_line_y=word_line_y)
@@ -173,6 +180,11 @@ def draw(drawing, params):
 
     m1 = "Metal1"
     q_x, qb_x = axis - pitch, axis + pitch
+    # Q's Metal2 clears RWL_N's pin by M2.b, and QB's is its mirror image.
+    track = rules.get("template.pin_offset")
+    word_track = track + rules.get("template.site_width")
+    q_metal2_x = max(q_x, word_track + rules.get("M2.a") + rules.get("M2.b"))
+    qb_metal2_x = 2 * axis - q_metal2_x
     q_gate_x, qb_gate_x = axis + pitch / 2, axis - pitch / 2
     for upper in uppers:
         # Centre pads to their rails
@@ -181,10 +193,11 @@ def draw(drawing, params):
         halves.mirror(m1, wire(rules, axis, place.pmos_y, axis, shape.vdd_y, end_rule=None), upper)
         halves.mirror(m1, supply_pad(rules, axis, place.pmos_y, pad_height, upward=True), upper)
         # Drain pads of Q and QB with their vias to Metal2, long enough for M1.d toward the axis
-        for x in (q_x, qb_x):
+        for x, via_x in ((q_x, q_metal2_x), (qb_x, qb_metal2_x)):
             for y in (place.nmos_y, place.pmos_y):
-                halves.mirror(m1, via_pad(rules, x, y, pad_height, length=True, toward=axis), upper)
-                halves.mirror("Via1", via_box(rules, x, y), upper)
+                halves.mirror(m1, via_pad(rules, x, y, pad_height, x_to=via_x, length=True,
+                                          toward=axis), upper)
+                halves.mirror("Via1", via_box(rules, via_x, y), upper)
         # Cross-coupling, turned into the upper half with Q and QB exchanged
         for box in (wire(rules, q_x, place.q_route_y, q_x, place.pmos_y, end_rule=None),
                     wire(rules, q_x, place.q_route_y, q_gate_x, place.q_route_y, end_rule=None),
@@ -198,17 +211,25 @@ def draw(drawing, params):
                     contact_pad(rules, qb_gate_x, place.gate_contact_y, horizontal=False)):
             halves.turn(m1, box, upper)
 
-    # RWL_N pin and the dummy gate's tie to VDD, mirror images on the device layers
+    # RWL_N pin on Metal2 at the second track, and its mirror image on the dummy gate's tie to
+    # VDD, so that Q and QB see the same wiring around them
     word_x = axis - 3 * pitch / 2
-    contact = contact_pad(rules, word_x, place.word_line_y, horizontal=True)
-    drawing.pin(m1, "RWL_N", Box(rules.get("template.edge_metal1"), contact.bottom,
-                                 contact.right, contact.top))
     tie_x = axis + 3 * pitch / 2
-    drawing.box(m1, contact_pad(rules, tie_x, place.word_line_y, horizontal=True))
+    pin_length = snap_up(rules.get("M2.d") / rules.get("M2.a"))
+    for net, contact_x, track_x in (("RWL_N", word_x, word_track),
+                                    ("VDD", tie_x, shape.width - word_track)):
+        drawing.box(m1, via_pad(rules, track_x, place.word_line_y, pad, x_to=contact_x,
+                                length=True, toward=2 * track_x - contact_x))
+        drawing.box("Via1", via_box(rules, track_x, place.word_line_y))
+        line = wire(rules, track_x, place.word_line_y - pin_length / 2, track_x,
+                    place.word_line_y + pin_length / 2, width_rule="M2.a", end_rule=None)
+        if net == "RWL_N":
+            drawing.pin("Metal2", net, line)
+        else:
+            drawing.box("Metal2", line)
     drawing.box(m1, wire(rules, tie_x, place.word_line_y, tie_x, shape.vdd_y, end_rule=None))
 
     # LBL on Metal2 at the first track, joined to both LBL pads; a VSS strap as its mirror image
-    track = rules.get("template.pin_offset")
     m2_top = (height - place.pmos_y if both
               else place.pmos_y + snap_up(rules.get("M2.d") / rules.get("M2.a")))
     for net, pad_x, track_x in (("LBL", axis - 2 * pitch, track),
@@ -237,7 +258,7 @@ def draw(drawing, params):
 
     # Q and QB on Metal2 through both halves
     m2_end = height - place.nmos_y if both else place.pmos_y
-    for x in (q_x, qb_x):
+    for x in (q_metal2_x, qb_metal2_x):
         drawing.box("Metal2", wire(rules, x, place.nmos_y, x, m2_end, width_rule="M2.a",
                                    end_rule="M2.c1"))
     return shape
