@@ -29,9 +29,15 @@ def load(path):
 
 
 def _belongs(check, item):
+    name = item.get("name", "")
+    head = name.split("/", 1)[0]
+    if check == "routed":
+        # The routed block's own items (drc, lvs) belong; an item of a cell, or of a cell that the
+        # block must use, belongs only if the cell is in the release.
+        cell = name.split("/", 1)[1] if head == "uses" and "/" in name else head
+        return not cell.startswith("gsb_") or cell in FIRST_RELEASE_CELLS
     if check in WHOLE_CHECKS:
         return True
-    head = item.get("name", "").split("/", 1)[0]
     return head in FIRST_RELEASE_CELLS or head in FIRST_RELEASE_ROWS
 
 

@@ -14,7 +14,10 @@ def report(failing=(), drop_checks=(), drop_cells=()):
     items.append({"name": "gsb_tamper_1", "status": "pass", "text": "no violation"})
     checks = {check: {"status": "pass", "items": [dict(item) for item in items]}
               for check in ("drc", "lvs")}
-    checks["routed"] = {"status": "pass", "items": [{"name": "run", "status": "pass", "text": ""}]}
+    routed = ["lvs", "drc/KLayout", "gsb_tamper_1", "uses/gsb_tamper_1"]
+    routed += [f"uses/{cell}" for cell in FIRST_RELEASE_CELLS]
+    checks["routed"] = {"status": "pass", "items": [{"name": name, "status": "pass", "text": ""}
+                                                   for name in routed]}
     checks["lock"] = {"status": "pass", "items": [{"name": "files", "status": "pass", "text": ""}]}
     checks["spec"] = {"status": "pass", "items": [
         {"name": "read_margin_high", "status": "pass", "text": ""},
@@ -33,7 +36,8 @@ def test_all_first_release_items_pass():
     assert reached and text == ["first release: reached"]
 
 
-@pytest.mark.parametrize("failing", [("drc", "gsb_pufsa_1"), ("routed", "run"),
+@pytest.mark.parametrize("failing", [("drc", "gsb_pufsa_1"), ("routed", "lvs"),
+                                     ("routed", "uses/gsb_pufcell_1"),
                                      ("spec", "read_margin_high")])
 def test_one_open_item_stops_the_release(failing):
     text, reached = milestone.lines(report(failing=[failing]))
@@ -42,7 +46,8 @@ def test_one_open_item_stops_the_release(failing):
     assert failing[1] in text[0]
 
 
-@pytest.mark.parametrize("failing", [("drc", "gsb_tamper_1"), ("spec", "tamper_vtrip")])
+@pytest.mark.parametrize("failing", [("drc", "gsb_tamper_1"), ("spec", "tamper_vtrip"),
+                                     ("routed", "gsb_tamper_1"), ("routed", "uses/gsb_tamper_1")])
 def test_items_of_later_cells_do_not_count(failing):
     assert milestone.lines(report(failing=[failing]))[1]
 
