@@ -6,8 +6,8 @@ DR-20) into the project. Each row gives the failing case, the severity that the 
 in the plan or the reason for none, and the test or run that covers it. Where no test covers a row yet,
 the row names the step of the plan's Order of work that will cover it. Further tables hold the findings
 of the plan's second and third reviews, of the review of the sense latch's LOAD pin, of the review of
-the random-bit latch, of the review of its drawing, of the plan's fourth review and of the review of
-the reference's scaling. All tables are kept up to date as parts are built.
+the random-bit latch, of the review of its drawing, of the plan's fourth review, of the review of
+the reference's scaling and of the block's first flow runs. All tables are kept up to date as parts are built.
 
 Findings of the design review
 -----------------------------
@@ -35,8 +35,8 @@ Findings of the design review
        test_fault_patch_fails_in_copy (tests/faults/pufcell_shifted_device.patch applied to a copy,
        where LVS still matches through signoff extract and the symmetry check fails). The [[fault]]
        entry pufcell_shifted_device in signoff/gusset.toml, run by signoff's faults check. On the built
-       cell, gusset-bits symmetry after signoff extract measures 2.923 fF of wiring capacitance on Q and
-       2.934 fF on QB, 0.36% apart.
+       cell, gusset-bits symmetry after signoff extract measures 2.974 fF of wiring capacitance on Q and
+       2.985 fF on QB, 0.36% apart.
    * - DR-2
      - POWERUP parameters stop the block flow
      - The RTL sets POWERUP on each bit instance, but Yosys and OpenROAD read the bit from Liberty,
@@ -44,7 +44,8 @@ Findings of the design review
      - high
      - The RTL that the flow reads sets no parameter. block/powerup.vh holds defparam lines by instance
        path and only the Verilog bench includes it.
-     - Step 5, the block and its Verilog bench (not built yet).
+     - block/bench/gsb_pufblock_tb.v includes block/powerup.vh, and the flow reads the RTL without it.
+       `make block` runs the bench on the routed netlist and tests/test_block_bench.py on the RTL.
    * - DR-3
      - Rules check wrong for maximum rules and template rows
      - A step below a maximum such as LU.b is legal and never flagged, a template rail drawn one step
@@ -70,7 +71,8 @@ Findings of the design review
      - medium
      - The block has its own MAKE_TRACKS, with vertical layers at 0.48 um and offset
        (core x + 0.24) mod 0.48, and horizontal layers at 0.42 um.
-     - Step 5, the block flow (not built yet).
+     - block/make_tracks.tcl in `make block`, which routes every pin of the cells; signoff's routed
+       check passes DRC and LVS on the result (Table 9 gives what else the router needed).
    * - DR-5
      - Tamper rows contradict each other and the kit's range
      - A replica compared with a fixed fraction of VDD trips anywhere from 0.71 to 1.17 V over the
@@ -163,7 +165,8 @@ Findings of the design review
      - 32 sg13g2_dfrbpq_1 take 1,568 um2 against about 697 um2 of bits.
      - medium
      - A 4-bit parallel-load register fed by the four sense latches, shifted out after each row read.
-     - Step 5, the block (not built yet).
+     - block/rtl/gsb_pufblock_control.v; the Verilog bench reads the 32 bits through it on the RTL and
+       on the routed netlist.
    * - DR-14
      - Activ beside kit tap strips; kit neighbours not abutted for an own site
      - Own Activ 0.07 um from a kit cell's tap strip breaks Act.b. signoff lays kit neighbours by itself
@@ -202,7 +205,10 @@ Findings of the design review
      - medium
      - Word-line drivers gated by rst_n hold RWL_N high during power-up. A column bench powers up with
        the real kit driver in both input states.
-     - Step 5, the block's rst_n gating, and step 6, the column bench with gsb_pufcol8_1 (not built yet).
+     - The word-line NANDs with rst_n in block/rtl/gsb_pufblock.v. tests/test_block.py traces each
+       routed word line's A input through buffers to rst_n, and the Verilog bench checks every RWL_N
+       high during reset. The column bench with the kit's driver in both states comes with the Monte
+       Carlo benches (step 4); on signoff/pending.
    * - DR-18
      - Stand-in bench for the bit runs at typ only
      - A bench that stands in for a cell's logic needs binding rows at a typical and a slow corner, but
@@ -372,8 +378,8 @@ so a reviewer read the change before it was built. Table 4 holds the findings.
      - gusset_bits/columns.py reads a SPICE netlist and requires each latch's LOAD on its BL and one
        load on each bit line.
      - tests/test_columns.py: every bench with a latch, and cases with LOAD open, two loads on one
-       line and the old six ports, each of which fails. The block's netlist comes with step 5 and
-       stands on the pending list.
+       line and the old six ports, each of which fails. tests/test_block.py runs the check on the
+       routed block's netlist.
    * - L-2
      - A Liberty file without LOAD passes signoff, but Yosys stops on the block's netlist.
      - medium
@@ -398,7 +404,9 @@ so a reviewer read the change before it was built. Table 4 holds the findings.
      - The router's repair may buffer a bit line, or VREF, which carry analog levels.
      - low
      - dont_touch on the four bit lines and VREF in the block flow.
-     - Step 5, the block (not built yet); on the pending list.
+     - block/dont_touch.tcl. tests/test_block.py finds each latch's LOAD and BL on one net in the
+       routed netlist, which a buffer on the bit line would split. No test reads VREF's net for a
+       buffer; the Verilog bench on the routed netlist reads every bit.
 
 Review of the random-bit latch
 ------------------------------
@@ -426,8 +434,8 @@ the figures in the last column are from study/trng/results.
        them. What remains is the footers' settling, which the reset time must cover: CLK stays low for
        at least 10 ns.
      - study/trng memory.csv: the difference between the two histories falls from 2.1 mV after 2 ns to
-       0.095 mV (0.14 sigma) after 10 ns and 0.006 mV after 20 ns at slow. The controller's reset time
-       comes with the block and stands on signoff/pending.
+       0.095 mV (0.14 sigma) after 10 ns and 0.006 mV after 20 ns at slow. The block holds CLK low for
+       12.5 ns, and the Verilog bench's model of the latch fails a low time under 10 ns.
    * - T-2
      - The pair draws current while CLK is low, the idle state: the review found 45 uA at typ and 100 uA
        at fast at an operating point, and study/trng supply.csv gives 34 uA on average over a 2 ns
@@ -436,8 +444,9 @@ the figures in the last column are from study/trng/results.
      - The controller parks CLK high when no bit is wanted, since a resolved pair draws no current.
        The Liberty file must give both states' leakage.
      - The Liberty files give both states: 28.8 uA with CLK low and 52 nW with CLK high at typ
-       (tests/test_liberty.py holds the first to an operating point). The controller comes with the
-       block; on signoff/pending.
+       (tests/test_liberty.py holds the first to an operating point). The block's clock for the latch
+       is the inverted gated clock, high whenever trng_run is low (doc/block.rst); the bench catches
+       the fault patch that drops the inversion.
    * - T-3
      - The bench measured fine steps at the centre's coarse code only, where they are smallest. At
        fast the step grows to 0.52 of the noise at coarse code 63 with the earlier fine unit.
@@ -485,8 +494,9 @@ the figures in the last column are from study/trng/results.
      - medium
      - The controller discards the first bit after power-up, and the high time covers the resolution
        time for one decision in a million, 5.36 ns at slow on the drawn cell.
-     - study/trng drawn_resolution.csv, on the extracted cell. The controller comes with the block;
-       on signoff/pending.
+     - study/trng drawn_resolution.csv, on the extracted cell. The block drops the first bit after
+       trng_run rises and after each change of TRIM and reads a decision 12.5 ns after it;
+       block/timing.tcl times that path with 5.4 ns for the latch.
    * - T-9
      - Unequal wiring of TA and TB, or of GA and GB, moves the balance, about 2 mV a femtofarad on the
        latch nodes.
@@ -545,8 +555,9 @@ Activ under the rails, pins on Metal1 or Metal2) does not yet say so.
        inverters in mirrored pairs beside the axis; they would still send half the lines across the
        axis, so the simpler row at the end was kept. The lines change only when the controller moves
        the code, which the block keeps off the decision edge (R4-4).
-     - The symmetry check's capacitance pairs on the extracted cell; the block's controller stands on
-       signoff/pending.
+     - The symmetry check's capacitance pairs on the extracted cell. The block moves TRIM at a rising
+       edge, 12.5 ns before a decision, and the bench's model of the latch fails TRIM moving within
+       10 ns of a rise.
    * - D-4
      - The mirror window holds only when no device shape crosses its edge on one side, and TA/TB
        alone does not show unequal wiring on the footers or the gating outputs.
@@ -566,7 +577,8 @@ Activ under the rails, pins on Metal1 or Metal2) does not yet say so.
      - low
      - The departures are written above and in the README; the block's floorplan must place the cell
        and its neighbours' taps by script.
-     - The plan's text is not the project's to change; the block stands on signoff/pending.
+     - The plan's text is not the project's to change. block/floorplan.tcl places the cell between two
+       taps, and signoff's routed check passes DRC on the block.
 
 Findings of the fourth review
 -----------------------------
@@ -618,18 +630,20 @@ specification's three corners. The README gives the full table.
      - medium
      - No data-dependent switching on the latch's decision edge; gsb_trngcap_1 only smooths the
        latch's own draw.
-     - The block's controller and the run beside a switching flip-flop come with the block and
-       gsb_trngcap_1; on signoff/pending.
+     - The block's controller switches every register, word line and sense clock at a rising edge and
+       pauses the latch for a whole readout; the Verilog bench fails an edge within 2 ns of a
+       decision. The run beside a switching flip-flop comes with gsb_trngcap_1; on signoff/pending.
    * - R4-5
      - At sf, 1.08 V, 125 C the stored-1 read took 1.55 ns, over sense_delay's 1.0 ns.
      - low
-     - The block's SDC takes the worst sense delay of the locked and skewed runs. The three-unit
+     - The block's timing takes the worst sense delay of the locked and skewed runs. The three-unit
        reference takes the read from 1.64 to 1.18 ns; the rest is the PMOS input pair's small gate
        drive with VREF at 0.65 V and VBL1 at 0.84 V on a 1.08 V supply, which the latch must fix in a
        change of its own.
      - pufsense at the twelve points: 1.175 ns at sf, 1.08 V, 125 C, the only point over 1.0 ns, and
-       1.001 to 1.464 ns over 200 mismatch samples there, every value read correctly. The block's
-       SDC takes 1.464 ns; the miss is on signoff/pending.
+       1.001 to 1.464 ns over 200 mismatch samples there, every value read correctly. The routed
+       block's timing (block/timing.tcl) takes 1.464 ns, since OpenSTA's read_sdc refuses assigned
+       delays; the latch's miss is on signoff/pending.
 
 Review of the reference's scaling
 ---------------------------------
@@ -699,7 +713,7 @@ mismatch samples of its own on hand-edited netlists. Table 8 holds the findings.
    * - S-8
      - The slow stored-1 read at sf, 1.08 V, 125 C is not fixed by the reference.
      - medium
-     - Listed; the block's SDC takes the worst sense delay.
+     - Listed; the block's timing takes the worst sense delay.
      - As R4-5.
    * - S-9
      - One minimum Metal1 wire carrying the three units' 235 uA at fast would pass the kit's Metal1
@@ -720,6 +734,70 @@ mismatch samples of its own on hand-edited netlists. Table 8 holds the findings.
      - low
      - Mismatch runs only on the extracted drawn cell, whose fingers are separate devices.
      - The 200-sample runs of R4-3.
+
+Findings of the block's flow
+----------------------------
+
+The first runs of the block's flow found what Table 9 holds. No reviewer's report lies behind these
+rows; each failing case is what the flow or signoff printed.
+
+.. list-table:: Table 9. Findings of the block's flow
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B-1
+     - The router found no access to gsb_pufcell_1's RWL_N (DRT-0073). The pin was a Metal1 stub
+       between LBL's Metal2 and Q's, 0.43 um apart, where no Via1 with its Metal2 fits, and a via
+       pad below the rail would not clear the PMOS strip's via pads.
+     - high
+     - The cell has one more site, 3.36 um and 25.40 um2. RWL_N is a Metal2 pin at the second track
+       (x = 0.72 um) on a via beside its gate contact. The contact and the PMOS strips sit 0.025 and
+       0.045 um lower, so that the via's Metal1 clears the rail and the strip's via pads by M1.b. Q's Metal2 moves to x = 1.13 um to clear it,
+       and the dummy's tie to VDD gets the mirror image of the pin, so that Q and QB keep the same
+       wiring.
+     - `make block` routes every pin. signoff's drc, abutment, lvs, lef and original pass on the cell,
+       the symmetry check finds Q and QB 0.36% apart, and tests/test_build.py builds the variants.
+   * - B-2
+     - The platform's power grid joins the Metal1 rails to TopMetal1 with via stacks through every
+       metal. Where a stripe crossed a project cell the stack's Metal2 shorted Q of a bit to VDD, and
+       signoff's routed check failed LVS and M2.b.
+     - high
+     - block/power_grid.tcl removes the stacks and their patches on Metal2 to Metal5 over the
+       project's cells after the grid is made, except over the taps. Those rows' rails reach the grid
+       through the row and the core ring.
+     - signoff's routed check: LVS matches and DRC is clean.
+   * - B-3
+     - The flow's dead-logic step removed the array, which drives no output of the block, and
+       instances marked dont_touch are left out of the flow's global power connections (ODB-0383).
+     - medium
+     - block/dont_touch.tcl marks the cells before the dead-logic step; block/floorplan.tcl releases
+       them once they are placed. The bit lines and VREF stay marked.
+     - signoff's routed check: every cell is in the GDS and LVS matches.
+   * - B-4
+     - OpenSTA's read_sdc refuses set_annotated_delay and set_assigned_delay, so the SDC cannot carry
+       the latches' real delays.
+     - low
+     - block/timing.tcl sets them on the routed block and times it at the slow and fast corners.
+     - build/block/timing.txt from `make block`.
+   * - B-5
+     - With RWL_N on Metal2, RWL_N and LBL lie 7% apart in capacitance at typ, inside the 10% that the
+       Liberty comparison allows, so that comparison would no longer catch the two pins exchanged.
+     - low
+     - None yet; a listed miss.
+     - test_bit_pins_are_not_exchanged in tests/test_liberty.py, marked as an expected failure; on
+       signoff/pending.
+   * - B-6
+     - The flow's clock tree leaves its root buffer clkbuf_0_clk_regs driving 16 level buffers against
+       the kit's default_max_fanout of 8 (the flow's final report). Slew and capacitance are within
+       their limits.
+     - low
+     - None yet. CTS_CLUSTER_SIZE = 8 left the same tree, in a run outside CI.
+     - The flow's final report; on signoff/pending.
 
 Open rows
 ---------

@@ -12,12 +12,13 @@ script from one rule table, rules/sg13g2.csv, with no PCell and no kit cell.
 
 `make lib` builds every cell that exists, its LEF and its extracted netlist (`signoff extract`), then
 characterises the cells at the three corners of the specification and writes the Verilog specify
-includes, all under build/. `make test` runs the rules check, the tests and then
-`signoff run signoff/gusset.toml`, and fails unless the rules check passes and the verdict is SIGNOFF
-PASS or SIGNOFF OPEN. Each target first makes .venv from $PYTHON_EXE (a Python with the klayout module)
+includes, all under build/. `make test` runs the rules check, `make block` (the readout block through
+OpenROAD-flow-scripts, its timing and its Verilog bench on the routed netlist), the tests and then
+`signoff run signoff/gusset.toml`, and fails unless the rules check and the block's bench pass and the
+verdict is SIGNOFF PASS or SIGNOFF OPEN. Each target first makes .venv from $PYTHON_EXE (a Python with the klayout module)
 with --system-site-packages and installs the package with its dependencies, liberty-parser and numpy,
-and its test extras. CI runs `bash .ci/run`, which checks the machine's tools, runs `make lib` and
-`make test` and prints the verdict and signoff/pending. After a change to a layout or a circuit,
+and its test extras. CI runs `bash .ci/run`, which checks the machine's tools, runs `make lib`,
+`make block` and `make test` and prints the verdict and signoff/pending. After a change to a layout or a circuit,
 `make views` copies the rebuilt LEF, Liberty and specify includes over the committed ones, which
 signoff's rebuilt check holds to the rebuilt views.
 
@@ -30,6 +31,8 @@ The project needs these tools of the machine:
 | $PDK_ROOT/ihp-sg13g2 | layer table, device limits, the kit's cells and DRC deck for the rules check, and the decks that signoff runs |
 | Magic and Netgen | run by signoff for LVS and extraction |
 | ngspice | characterisation and the tests' second simulations; signoff runs it for its own checks |
+| OpenROAD-flow-scripts in $FLOW_HOME, with openroad and Yosys | the readout block's flow, its timing and its CDL netlist |
+| Icarus Verilog (iverilog, vvp) | the readout block's Verilog bench |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The library ends SIGNOFF OPEN while
 signoff/pending lists unmet items, and it lists every cell, row and fault of the plan not built yet.
@@ -38,21 +41,24 @@ signoff/pending lists unmet items, and it lists every cell, row and fault of the
 
 | cell | what it is | ports | size (um) | area (um2) |
 | --- | --- | --- | --- | --- |
-| gsb_pufcell_1 | PUF bit: cross-coupled pair read through a PMOS transfer gate onto LBL, a dummy PMOS on QB | RWL_N LBL VDD VSS | 2.88 x 7.56 | 21.77 |
+| gsb_pufcell_1 | PUF bit: cross-coupled pair read through a PMOS transfer gate onto LBL, a dummy PMOS on QB | RWL_N LBL VDD VSS | 3.36 x 7.56 | 25.40 |
 | gsb_pufsa_1 | sense latch: a StrongARM stage with a PMOS input pair, a NOR SR latch holding Q while CLK is low, and the column's bit-line load on its own pin LOAD | BL BLB CLK LOAD Q VDD VSS | 7.20 x 7.56 | 54.43 |
 | gsb_refgen_1 | read reference: three copies of the bit's pull-up path, whose transfer gates RE_N drives, against a load NMOS 1.5 times the bit line's load for each, with a reservoir PMOS capacitor on VREF | RE_N VREF VDD VSS | 12.00 x 7.56 | 90.72 |
 | gsb_tap2h | n-tap to VDD under the middle rail, substrate taps to VSS under both outer rails | VDD VSS | 0.96 x 7.56 | 7.26 |
 | gsb_trng_1 | random-bit latch: a cross-coupled pair equalized while CLK is low and released to decide on thermal noise when it rises, a NOR SR latch holding Q, and its whole trim of 6 coarse and 7 fine strength bits | CLK TRIM[12:0] Q VDD VSS | 128.16 x 7.56 | 968.89 |
 
 For comparison, the kit's sg13g2_dfrbpq_1 takes 48.99 um2, so one bit with its share of a tap every
-38.4 um is under half a flip-flop, and the random-bit latch with its trim nearly twenty. The areas are
+38.4 um, 26.0 um2, is just over half a flip-flop, and the random-bit latch with its trim nearly twenty. The areas are
 signoff's figures from the CI runs recorded below.
 
 gsb_pufcell_1 holds one finger of each device in each half, so each device straddles the middle rail.
 The QB side is the mirror image of the Q side on the device layers. Its devices are sg13_lv_nmos and
 sg13_lv_pmos of 0.3/0.13 um in two fingers of 0.15 um. The dummy PMOS on QB has its gate at VDD and its
 source at VSS, so that it leaks as the transfer gate does towards the low bit line. LBL is a Metal2 pin at
-x = 0.24 um, RWL_N a Metal1 pin in the lower half.
+x = 0.24 um and RWL_N a Metal2 pin at x = 0.72 um in the lower half. The cell is one site wider than its
+devices need, which leaves room on Metal2 for RWL_N's pin between LBL and Q; as a Metal1 stub there the
+router could not reach it (the design review table, Table 9). The dummy's tie to VDD carries the pin's
+mirror image, so that Q and QB keep the same wiring.
 
 gsb_pufsa_1 compares the bit line BL with the reference BLB when CLK rises and holds the result on
 Q until the next rising edge; Q is 1 when BL lay above BLB. Its input pair is PMOS, since in use both
@@ -149,8 +155,9 @@ The slowest read of these runs is a stored 1 at sf_1p08V_125C, 1.175 ns nominal,
 1.0 ns. There the PMOS input pair sees VREF at 0.65 V and VBL1 at 0.84 V on a 1.08 V supply, so its
 gate drive is small. 200 mismatch samples of pufsense at that point
 (`signoff sim signoff/readpath.toml pufsense --corner sf_1p08V_125C --samples 200`) all read correctly,
-with CLK to Q from 1.001 to 1.464 ns and a sigma of 0.101 ns. The block's SDC must therefore take
-1.464 ns, the worst of all runs, for the sense latch's delay; the miss stands on signoff/pending.
+with CLK to Q from 1.001 to 1.464 ns and a sigma of 0.101 ns. The routed block's timing therefore takes
+1.464 ns, the worst of all runs, for the sense latch's delay (Readout block, below); the latch's miss
+stands on signoff/pending.
 
 At the specification's corners, in the CI runs recorded below, the locked read rows pass: the smaller
 margin over 200 samples at typ has a mean of 305.9 mV and a sigma of 13.5 mV, against the
@@ -220,11 +227,12 @@ puts at 0.42 pJ; a second calculation from the held currents agrees with the dra
 figure within 4%.
 
 The controller must hold CLK low for at least 10 ns, since the latch remembers its previous decision
-for a few nanoseconds, and high for at least 5.4 ns at slow, for one decision in a million. It parks
-CLK high between bits, since the cell draws 28.8 uA at typ while CLK is low (the typical Liberty).
+for a few nanoseconds, and high for at least 5.4 ns at slow, for one decision in a million. It must
+park CLK high between bits, since the cell draws 28.8 uA at typ while CLK is low (the typical Liberty).
 After a change of the code it must wait for the coarse legs' gates to settle: the characteriser's
 capacitance runs find TRIM[5] still drawing charge some nanoseconds after its edge, and take its
-charge over 4.2 ns at typ for that reason (doc/characterise.rst).
+charge over 4.2 ns at typ for that reason (doc/characterise.rst). The readout block's controller does
+all of this (doc/block.rst).
 
 ## Commands
 
@@ -239,7 +247,8 @@ charge over 4.2 ns at typ for that reason (doc/characterise.rst).
 | `gusset-bits characterise` | Liberty at every corner of the specification, build/lib/gusset_CORNER.lib, from ngspice runs on build/extracted (doc/characterise.rst); `--jobs N` sets the workers, by default the cores this process may use |
 | `gusset-bits views` | each cell's Verilog specify include, build/verilog/CELL_specify.vh, from the typical Liberty |
 | `gusset-bits symmetry --cell CELL` | the mirror-symmetry check of a built cell, gsb_pufcell_1 (the default) or gsb_trng_1, after `signoff extract signoff/gusset.toml CELL` |
-| `gusset-bits milestone` | whether signoff's last report reaches the first release |
+| `gusset-bits milestone` | whether signoff's last report reaches the first release: every item of its five cells, of the routed block and of the specification rows that judge them |
+| `make block` | the readout block gsb_pufblock from block/ through OpenROAD-flow-scripts into build/block/ (6_final.odb, .gds, .v, .spef and .cdl), then block/timing.tcl into build/block/timing.txt and the Verilog bench on the routed netlist (doc/block.rst) |
 | `gusset-bits trng-loop --steps FILE --noise FILE --windows 64 256 1024 --offset-sigma MV --samples 200 --seed 1` | the behavioural model of gsb_trng_1's calibration loop (gusset_bits/trng_loop.py) over a study's step and noise tables. It gives step over noise, overlap and cover at each corner, and the start-up windows, the output bias and the samples that saturated or never balanced at each window length. `--offsets` or `--offset-file` give the offsets instead of drawing them. It exits 1 if a figure misses its limit or a sample saturates, and 2 on an input error |
 
 `build` refuses, with one line and no file written, a finger under 0.15 um (Act.a), a length under
@@ -298,6 +307,7 @@ gsb_pufsa_1 14.78 fF, gsb_refgen_1 12.83 fF and gsb_trng_1 226.2 fF.
 ## Documents
 
 - doc/rules_check.rst: the rule table and how the rules check proves it.
+- doc/block.rst: the readout block, its ports, readout, calibration, timing, floorplan and bench.
 - doc/characterise.rst: how the Liberty files are measured.
 - doc/read_path.rst: the column's read path, the sense latch and the reference.
 - study/read_path: the schematic studies that chose the bit-line load and the reservoir on VREF.
