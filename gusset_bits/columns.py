@@ -18,16 +18,21 @@ def latch_ports():
     return [name for name, _ in lef.ports(text, LATCH)]
 
 
-def instances(text, cell=LATCH):
-    """(name, nodes) of every instance of cell, with continuation lines joined."""
+def joined_lines(text):
+    """The lines of a SPICE netlist with continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
+
+
+def instances(text, cell=LATCH):
+    """(name, nodes) of every instance of cell, with continuation lines joined."""
     found = []
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if words and words[0][0] in "Xx" and cell in words[1:]:
             position = words.index(cell)

@@ -17,14 +17,8 @@ ROWS = 8
 
 def instances(text):
     """{name: (cell, nodes)} of every X line, with continuation lines joined and escapes removed."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     found = {}
-    for line in lines:
+    for line in columns.joined_lines(text):
         words = line.replace("\\", "").split()
         if words and words[0][0] in "Xx":
             found[words[0][1:]] = (words[-1], words[1:-1])

@@ -83,17 +83,21 @@ TRNG = "  gsb_trng_1 trng (.CLK(trng_clk), .TRIM(trim), .Q(trng_q));"
 WORD_LINE = "  sg13g2_nand2_1 word_line_r0 (.A(rst_n), .B(row_select[0]), .Y(rwl_n[0]));"
 
 
-@pytest.mark.parametrize("delay, reason", [(40.0, None), (40.001, "after re_n fell")])
-def test_reference_lead_of_10_ns_passes_and_1_ps_less_fails(project_copy, tmp_path, delay, reason):
-    # re_n falls 50 ns before the first sense clock; delaying its fall leaves 10 ns or 9.999 ns.
-    edit(project_copy, RTL, REFERENCE, f"  wire #(0, {delay}) re_n_late = re_n;\n"
-         + REFERENCE.replace(".RE_N(re_n)", ".RE_N(re_n_late)"))
-    code, output = bench(project_copy, tmp_path / "out")
+def expect(code, output, reason):
+    """A bench run passes where reason is None, and otherwise fails for reason."""
     if reason is None:
         assert code == 0, output[-3000:]
     else:
         assert code != 0
         assert reason in failure(output)
+
+
+@pytest.mark.parametrize("delay, reason", [(40.0, None), (40.001, "after re_n fell")])
+def test_reference_lead_of_10_ns_passes_and_1_ps_less_fails(project_copy, tmp_path, delay, reason):
+    # re_n falls 50 ns before the first sense clock; delaying its fall leaves 10 ns or 9.999 ns.
+    edit(project_copy, RTL, REFERENCE, f"  wire #(0, {delay}) re_n_late = re_n;\n"
+         + REFERENCE.replace(".RE_N(re_n)", ".RE_N(re_n_late)"))
+    expect(*bench(project_copy, tmp_path / "out"), reason)
 
 
 def test_word_line_on_1_ps_less_than_a_clock_fails(project_copy, tmp_path):
@@ -112,12 +116,7 @@ def test_decision_2_ns_before_a_readout_edge_passes_and_1_ps_less_fails(project_
     # word line's edge.
     edit(project_copy, RTL, TRNG, f"  wire #({delay}) trng_clk_late = trng_clk;\n"
          + TRNG.replace(".CLK(trng_clk)", ".CLK(trng_clk_late)"))
-    code, output = bench(project_copy, tmp_path / "out")
-    if reason is None:
-        assert code == 0, output[-3000:]
-    else:
-        assert code != 0
-        assert reason in failure(output)
+    expect(*bench(project_copy, tmp_path / "out"), reason)
 
 
 @pytest.mark.parametrize("arguments, violation", [
