@@ -7,6 +7,10 @@ set_output_delay [expr {0.2 * $clock_period}] -clock clk [all_outputs]
 
 # The sense latches decide on the bit line's real level against VREF, which takes longer than the
 # Liberty arc at logic levels. The controller loads their Q one full clock after the sense clock
-# rises, a path of one cycle. OpenSTA's read_sdc refuses set_annotated_delay, so block/timing.tcl
-# annotates the real delays on the routed block.
+# rises: a path of one cycle, STA's default, written out because the readout's schedule rests on it.
+# The flow hands the SDC from step to step through write_sdc, which drops assigned delays, so
+# block/timing.tcl sets the latches' real delays on the routed block.
 set_multicycle_path -setup 1 -from [get_pins sense_c*/CLK]
+
+# The random-bit latch must be reset for at least 10 ns (the random-bit study, Memory of the previous bit).
+set_min_pulse_width -low 10.0 [get_pins trng/CLK]

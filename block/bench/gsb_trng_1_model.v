@@ -1,6 +1,7 @@
 // gsb_trng_1 for the block's bench: a random-bit latch whose bits follow its trim. At each rising
 // CLK, Q takes 1 if the balance of the TRIM code plus the sample's offset plus a normal noise draw
-// is above zero, in whole uV at typ. The model also checks the clock and TRIM that the latch needs.
+// is above zero, in whole uV at typ, and x if TRIM changed less than 25 ns before. The model also
+// checks the clock and TRIM that the latch needs.
 `timescale 1ns/1ps
 module gsb_trng_1 (CLK, TRIM, Q, VDD, VSS);
   input CLK;
@@ -14,6 +15,9 @@ module gsb_trng_1 (CLK, TRIM, Q, VDD, VSS);
   localparam realtime LOW_LEAST = 10.0;
   localparam realtime HIGH_LEAST = 5.4;
   localparam realtime TRIM_LEAD = 10.0;
+  // A decision this soon after a change of TRIM is taken as unknown, since the trim legs' gates
+  // still draw charge.
+  localparam realtime TRIM_SETTLING = 25.0;
   // Half the time precision of 1 ps, so that an interval exactly at its limit passes.
   localparam realtime ROUNDING = 0.0005;
   // Q follows a rise by the high time that the drawn cell needs at slow for one unresolved
@@ -22,8 +26,10 @@ module gsb_trng_1 (CLK, TRIM, Q, VDD, VSS);
 
   integer offset = 0;
   integer level;
+  integer draw;
   integer seed = 1;
   integer decisions = 0;
+  integer unsettled = 0;
   integer violations = 0;
   string violation;
   reg [8*16:1] offset_name;
@@ -74,7 +80,12 @@ module gsb_trng_1 (CLK, TRIM, Q, VDD, VSS);
       if (^TRIM === 1'bx)
         violate($sformatf("TRIM unknown at the rise at %0.3f ns", rose));
       decisions = decisions + 1;
-      q <= #(RESOLUTION) level + $dist_normal(seed, 0, TRNG_NOISE_SIGMA_UV) > 0;
+      draw = $dist_normal(seed, 0, TRNG_NOISE_SIGMA_UV);
+      if (rose - trim_changed < TRIM_SETTLING - ROUNDING) begin
+        unsettled = unsettled + 1;
+        q <= #(RESOLUTION) 1'bx;
+      end else
+        q <= #(RESOLUTION) level + draw > 0;
     end else if (CLK === 1'b0) begin
       fell = $realtime;
       if (clock_was === 1'b1 && fell - rose < HIGH_LEAST - ROUNDING)

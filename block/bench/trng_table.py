@@ -25,8 +25,8 @@ def function(kind, values, bits):
 
 
 def table(corner, offsets, sources):
-    """The text of the include: the corner's noise sigma, its largest fine step, the loop's start
-    code, the largest offsets of each sign and the balance of every code, in whole uV."""
+    """The text of the include: the corner's noise sigma, its largest fine step, the largest
+    offsets of each sign and the balance of every code, in whole uV."""
     positive = max(offsets)
     negative = min(offsets)
     if positive <= 0 or negative >= 0:
@@ -38,7 +38,6 @@ def table(corner, offsets, sources):
         "// Balances of gsb_trng_1 in whole uV: coarse codes at fine code 0, fine codes at coarse code 31.",
         f"localparam integer TRNG_NOISE_SIGMA_UV = {corner.sigma};",
         f"localparam integer TRNG_WORST_FINE_STEP_UV = {step};",
-        f"localparam integer TRNG_START_FINE = {trng_loop.start_code(corner)};",
         "// The largest own offset of the typ samples of each sign",
         f"localparam integer TRNG_POSITIVE_OFFSET_UV = {trng_loop.microvolts(positive)};",
         f"localparam integer TRNG_NEGATIVE_OFFSET_UV = {trng_loop.microvolts(negative)};",

@@ -2,7 +2,6 @@
 // Balances of gsb_trng_1 in whole uV: coarse codes at fine code 0, fine codes at coarse code 31.
 localparam integer TRNG_NOISE_SIGMA_UV = 561;
 localparam integer TRNG_WORST_FINE_STEP_UV = 90;
-localparam integer TRNG_START_FINE = 22;
 // The largest own offset of the typ samples of each sign
 localparam integer TRNG_POSITIVE_OFFSET_UV = 18125;
 localparam integer TRNG_NEGATIVE_OFFSET_UV = -19375;

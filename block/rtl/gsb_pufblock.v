@@ -112,8 +112,9 @@ module gsb_pufblock (
 
   sg13g2_lgcp_1 sense_gate (.CLK(clk), .GATE(sense_enable), .GCLK(sense_clk));
 
-  // Random-bit latch: CLK is the inverted gated clock, parked high while trng_run is low, so the
-  // latch resets in clk's high phase and decides at clk's falling edge.
+  // Random-bit latch: CLK is the inverted gated clock, parked high while trng_run is low. In a cycle
+  // that starts with trng_run high the latch resets in clk's high phase and decides at its falling
+  // edge.
   sg13g2_lgcp_1 trng_gate (.CLK(clk), .GATE(trng_run), .GCLK(trng_gated));
   sg13g2_inv_1 trng_clock (.A(trng_gated), .Y(trng_clk));
   gsb_trng_1 trng (.CLK(trng_clk), .TRIM(trim), .Q(trng_q));

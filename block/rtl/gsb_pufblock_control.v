@@ -2,7 +2,8 @@
 // A start while idle lowers re_n and waits one cycle. Each row then takes four cycles: its word
 // line comes on with the sense clock enabled, the sense latches clock one cycle later, the shift
 // register loads them one cycle after that as the word line goes off, and three shifts follow while
-// the next row's word line comes on. trng_run is low from the start until the last bit has left.
+// the next row's word line comes on. trng_run is low from the start until the last bit has left,
+// and otherwise high at every other rising edge while trng_enable is high.
 `timescale 1ns/1ps
 module gsb_pufblock_control (
   input            clk,
@@ -46,8 +47,9 @@ module gsb_pufblock_control (
       step <= 6'd0;
       shift <= 4'd0;
     end else begin
-      // Busy from the start's edge to the finish's edge; the latch runs only outside it.
-      trng_run <= trng_enable && !start && !(puf_busy && !finish);
+      // Busy from the start's edge to the finish's edge; the latch runs only outside it, and in
+      // alternate cycles.
+      trng_run <= trng_enable && !trng_run && !start && !(puf_busy && !finish);
       sense_enable <= row_on;
       if (start) begin
         puf_busy <= 1'b1;

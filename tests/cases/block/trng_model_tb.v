@@ -1,6 +1,7 @@
 // Clocks the block bench's model of gsb_trng_1 through four decisions with a CLK low time, high
 // time and TRIM lead in ns given by +low, +high and +lead, and prints the model's first violation
-// or "MODEL CLEAN". The times are 12.5 ns unless given, and the lead is at most the low time.
+// or "MODEL CLEAN" with the last decision's Q. The times are 12.5 ns unless given, and the lead is
+// at most the low time.
 `timescale 1ns/1ps
 module trng_model_tb;
   reg clk = 1'b1;
@@ -31,7 +32,7 @@ module trng_model_tb;
     if (trng.violations > 0)
       $display("MODEL VIOLATION: %0s", trng.violation);
     else
-      $display("MODEL CLEAN after %0d decisions", trng.decisions);
+      $display("MODEL CLEAN after %0d decisions, the last Q %b", trng.decisions, q);
     $finish(0);
   end
 endmodule
