@@ -56,7 +56,8 @@ build/block.done: build/lib.done $(BLOCK_SOURCES) lef/gsb_site.lef
 	FLOW_HOME=$(FLOW_HOME) openroad -exit -no_init block/timing.tcl | tee build/block/timing.txt
 	FLOW_HOME=$(FLOW_HOME) openroad -exit -no_init block/cdl.tcl > build/block/cdl.log 2>&1 \
 	  || { cat build/block/cdl.log; exit 1; }
-	$(MAKE) --no-print-directory -f block/bench/Makefile netlist NETLIST=$(CURDIR)/build/block/6_final.v
+	$(MAKE) --no-print-directory -f block/bench/Makefile netlist NETLIST=$(CURDIR)/build/block/6_final.v \
+	  PYTHON=$(CURDIR)/$(PYTHON)
 	touch $@
 
 symmetry: cells

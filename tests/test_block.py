@@ -1,6 +1,8 @@
 """The routed gsb_pufblock's netlist: one load a column, and word lines gated by the reset."""
 import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -122,3 +124,50 @@ def test_net_with_two_buffers_fails():
 def test_missing_word_line_fails():
     text = "\n".join(line for line in netlist().splitlines() if not line.startswith("Xword_line_r5"))
     assert word_line_problems(text, KIT_PORTS) == ["no instance word_line_r5"]
+
+
+# The routed block's timing gate (block/timing.tcl)
+
+def timing(tmp_path, sdc_text=None, routed=ROOT / "build" / "block"):
+    """Runs block/timing.tcl on the routed block, with the block's SDC or another; (exit code, output)."""
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    if not (ROOT / "build" / "block" / "6_final.odb").is_file():
+        pytest.fail("build/block/6_final.odb is missing; `make block` writes it")
+    env = dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", "/opt/orfs/flow"), ROUTED=str(routed))
+    if sdc_text is not None:
+        sdc = tmp_path / "block.sdc"
+        sdc.write_text(sdc_text)
+        env["SDC"] = str(sdc)
+    result = subprocess.run(["openroad", "-exit", "-no_init", "block/timing.tcl"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=300)
+    return result.returncode, result.stdout + result.stderr
+
+
+def block_sdc():
+    return (ROOT / "block" / "gsb_pufblock.sdc").read_text()
+
+
+def test_routed_block_meets_its_timing(tmp_path):
+    code, output = timing(tmp_path)
+    assert code == 0 and "timing: PASS" in output, output[-2000:]
+
+
+def test_short_period_fails(tmp_path):
+    code, output = timing(tmp_path, block_sdc().replace("set clock_period 25.0", "set clock_period 10.0"))
+    assert code == 1 and "setup slack" in output.split("timing: FAIL:")[-1]
+
+
+@pytest.mark.parametrize("width, passes", [(12.4, True), (12.6, False)])
+def test_reset_pulse_width_just_inside_and_past_the_low_phase(tmp_path, width, passes):
+    # The latch's CLK is low for half of the 25 ns period, 12.5 ns with the routed clock tree.
+    code, output = timing(tmp_path, block_sdc().replace("-low 10.0", f"-low {width}"))
+    if passes:
+        assert code == 0, output[-2000:]
+    else:
+        assert code == 1 and "pulse width violation" in output
+
+
+def test_missing_routed_block_fails(tmp_path):
+    code, output = timing(tmp_path, routed=tmp_path / "nothing")
+    assert code != 0 and "timing: PASS" not in output
