@@ -14,7 +14,7 @@ Design
 One clock ``clk`` of 25 ns runs the block. Every register works on its rising edge, except the
 random-bit latch, which decides on its falling edge.
 
-.. list-table:: Table 1. Cells placed by name
+.. list-table:: Table 1. Cells of the block by name
    :header-rows: 1
    :widths: 22 18 60
 
@@ -43,6 +43,9 @@ random-bit latch, which decides on its falling edge.
      - sg13g2_lgcp_1, sg13g2_inv_1
      - the random-bit latch's clock, clk gated by trng_run and inverted
 
+The floorplan places the bits, the sense latches, the reference and the random-bit latch by these
+names, and the placer places the word-line drivers and the clock gates with the logic. The flow keeps
+every name but one: its clock-tree step replaces the inverter trng_clock by a copy of another name.
 Each sense latch's LOAD is joined to its own bit line, the column's one load. The word-line drivers are
 NAND gates with rst_n, so that every RWL_N stays high while the supply ramps and reset is held, whatever
 state the registers power up in.
@@ -103,35 +106,49 @@ Random bits
 
 The random-bit latch's CLK is the inverted gated clock. With trng_run low it is parked high, where the
 cell draws nanowatts. With trng_run high it is low during clk's high phase, 12.5 ns of reset against
-the 10 ns that the latch needs, and rises at clk's falling edge, where the latch decides. The decision
-is read at the next rising edge, 12.5 ns later, against the 5.4 ns that one decision in a million needs
-at slow. Every register, word line and sense clock switches at a rising edge, so no data-dependent
-switching falls on the decision edge, and trng_run is low for a whole readout, so no decision is taken
-in a cycle in which the word lines, the sense latches or the shift register switch.
+the 10 ns that the latch needs, and rises at clk's falling edge, where the latch decides. The clock
+gates' latches have no reset, so CLK is parked high from clk's first low phase after power-up.
+While the generator runs, trng_run is high at every other rising edge, so the latch decides in
+alternate cycles, one bit in 50 ns. A plain register reads the latch's Q at the rising edge 12.5 ns
+after each decision, against the 5.4 ns that one decision in a million needs at slow.
+
+No switching that depends on the random bits may fall on the decision edge. Note that a kit flip-flop
+switches its master latch at clk's falling edge whenever its D differs from its Q, so a counter that
+updated in every cycle would switch at each decision by an amount set by the previous bit. Every
+register whose next value depends on the bits (the counts, the trim codes, the search state,
+trng_ready, trng_bit and trng_valid) therefore changes only at the rising edge that starts a decision
+cycle, under an enable that is high only in the cycle between two decisions, so that its D equals its
+Q through every decision edge. The word lines, the sense clock and the shift register rise at rising
+edges, and trng_run is low for a whole readout, so no decision is taken in a cycle in which they
+switch.
 
 The calibration loop follows the random-bit study's model (study/trng/README.md, The calibration
 loop). TRIM[5:0] is the coarse code and TRIM[12:6] the fine code; raising either lowers the balance, so
-more ones ask for a higher code. After reset the fine code is 22, the model's start code at typ and
-slow (23 at fast), and the coarse code is found by successive approximation, MSB first, one window of
-256 counted bits a bit: the trial bit stays if the window held more than 128 ones. Each later window
-moves the fine code one step, up on more than 128 ones and down on fewer; it stops at 0 and 127 and
-never carries into the coarse code. trng_ready rises at the end of the 32nd tracking window, about
-9,800 cycles after trng_enable rises; the study's loop balanced every sample within 31 windows in all.
-The first bit after trng_run rises and the first after each change of TRIM are dropped, since Q is
-undefined before the first clock and the trim legs' gates draw charge for some nanoseconds after a
-change.
+more ones ask for a higher code. After reset the fine code is 23, the model's start code at fast and
+one above its start code at typ and slow, and the coarse code is found by successive approximation,
+MSB first, one window of 256 counted bits a bit: the trial bit stays if the window held more than 128
+ones. Each later window moves the fine code one step, up on more than 128 ones and down on fewer; it
+stops at 0 and 127 and never carries into the coarse code. trng_ready rises at the end of the 32nd
+tracking window, about 19,600 cycles after trng_enable rises. The first decision after trng_run rises,
+the first after each change of TRIM and the last before the generator stops are not counted. The
+first is dropped as the design review asks (the design review table, T-8), the second because the
+trim legs' gates draw charge for some nanoseconds after a change, and the third because its count
+would fall in a cycle that ends in a decision.
 
 Timing
 ------
 
-block/gsb_pufblock.sdc gives the clock, input and output delays of a fifth of the period, and a
-one-cycle path from the sense latches' CLK, since the controller loads their Q one full clock after
-they clock. The Liberty arcs of the two latches are taken at logic levels, and in use both take longer:
-a sense latch decides on the bit line's real level against VREF in up to 1.464 ns (pufsense, 200
-mismatch samples at sf, 1.08 V, 125 C, the worst of all runs), and one random-bit decision in a million
-takes 5.36 ns at slow. OpenSTA's read_sdc refuses set_assigned_delay, so block/timing.tcl, which times
-the routed block with its extracted parasitics at the slow and fast corners, sets these arcs to 1.464 ns
-and 5.4 ns at both corners.
+block/gsb_pufblock.sdc gives the clock, input and output delays of a fifth of the period, a one-cycle
+path from the sense latches' CLK, since the controller loads their Q one full clock after they clock,
+and a least low time of 10 ns on the random-bit latch's CLK. The Liberty arcs of the two latches are
+taken at logic levels, and in use both take longer: a sense latch decides on the bit line's real level
+against VREF in up to 1.464 ns (pufsense, 200 mismatch samples at sf, 1.08 V, 125 C, the worst of all
+runs), and one random-bit decision in a million takes 5.36 ns at slow. The flow hands the SDC from step
+to step through write_sdc, which drops assigned delays, so block/timing.tcl sets these arcs to 1.464 ns
+and 5.4 ns at both corners on the routed block. It times the block with its extracted parasitics, one
+extraction for both the slow and the fast corner, and fails `make block` on a negative setup, hold or
+pulse-width slack or a slew or capacitance violation. The clock's high phase must last at least 10 ns,
+the latch's reset, and its low phase at least the latch's 5.4 ns plus the logic that reads the bit.
 
 Floorplan and flow
 ------------------
@@ -139,8 +156,9 @@ Floorplan and flow
 block/config.mk sets the die and core on the site grid, ADDITIONAL_SITES = GsbSite2H and the slow and
 fast corners. block/floorplan.tcl places the random-bit latch on the first pair of rows and the
 columns, each of eight bits and its sense latch, and the reference on the next two pairs, all on even
-rows with VSS at their bottom, with a gsb_tap2h beside each column. No gap between taps exceeds one
-column, 34.08 um, within the plan's 38.4 um. The placer places the logic around them. block/make_tracks.tcl
+rows with VSS at their bottom, with a gsb_tap2h beside each column. In those rows no gap between taps
+exceeds one column, 34.08 um, within the plan's 38.4 um. The random-bit latch, 128.16 um wide, ties its
+own wells (README, Random-bit latch) and stands between two taps. The placer places the logic around them. block/make_tracks.tcl
 sets the vertical layers at the site's 0.48 um, half a site in from the core's edge where the cells'
 Metal2 pins lie, and the horizontal layers at their technology pitch of 0.42 um.
 
@@ -161,14 +179,27 @@ Three steps of the flow needed care for the project's cells:
 Verification
 ------------
 
-The Verilog bench (block/bench/) runs under Icarus Verilog on the RTL in the tests and on the routed
-netlist in `make block`, with the cells' Verilog models and a model of gsb_trng_1 that answers its trim.
-That model draws each decision from the balance of its code in the random-bit study's typical step
-table, plus a sample offset and the kT/C noise. block/powerup.vh sets each bit's POWERUP from one fixed
-seed (block/powerup.py); it is a stand-in for a power-up simulation. The bench holds reset and checks
-every RWL_N and RE_N high, reads the 32 bits three times against powerup.vh, checks RE_N's lead and a
-full cycle of word line before each sense clock, runs the calibration to trng_ready and checks the
-model's balance within one fine step, and takes 4,096 delivered bits. It runs at an offset of zero and
-at the largest offset of each sign among the study's 200 typical samples. tests/test_block_bench.py
-runs it on the RTL, with planted faults under tests/faults/ that it must catch, and tests/test_block.py
-reads the routed netlist for one load a column and for word lines gated by the reset.
+The Verilog bench (block/bench/) runs under Icarus Verilog with the cells' Verilog models and a model
+of gsb_trng_1 that answers its trim. The model draws each decision from the balance of its code in the
+random-bit study's typical step table, plus a sample offset and the kT/C noise, and returns x for a
+decision within 25 ns of a change of TRIM. block/powerup.vh sets each bit's POWERUP from one fixed
+seed (block/powerup.py); it is a stand-in for a power-up simulation. The bench runs at an offset of
+zero and at the largest offset of each sign among the study's 200 typical samples, and checks:
+
+- in reset, every RWL_N and RE_N high, also while the row selects are forced high;
+- three readouts of the 32 bits against powerup.vh, one of them in the coarse search, with TRIM
+  unchanged across each;
+- RE_N's lead of at least 10 ns and a full cycle of word line before each sense clock, and RE_N high
+  whenever the block is idle;
+- no decision in the cycle after another, no readout edge within 2 ns of a decision, and no unknown
+  TRIM or output;
+- the model's balance within one fine step at trng_ready, and the share of ones among 4,096
+  delivered bits within 0.5 +/- 0.031, four sigmas of fair bits;
+- on a gate-level netlist, at each decision, that no register whose D depends on the latch's Q
+  through any cells has D unlike Q. block/bench/registers.py lists those registers.
+
+The bench runs on the RTL and on the RTL as Yosys maps it in tests/test_block_bench.py, with planted
+faults under tests/faults/ that it must catch, and on the routed netlist in `make block`.
+tests/test_block.py reads the routed netlist for one load a column and for word lines gated by the
+reset, and runs block/timing.tcl against the routed block with the block's SDC, with a period of 10 ns
+and with least low times just inside and past the latch clock's 12.5 ns.

@@ -7,7 +7,7 @@ in the plan or the reason for none, and the test or run that covers it. Where no
 the row names the step of the plan's Order of work that will cover it. Further tables hold the findings
 of the plan's second and third reviews, of the review of the sense latch's LOAD pin, of the review of
 the random-bit latch, of the review of its drawing, of the plan's fourth review, of the review of
-the reference's scaling and of the block's first flow runs. All tables are kept up to date as parts are built.
+the reference's scaling, of the block's first flow runs and of the review of the block. All tables are kept up to date as parts are built.
 
 Findings of the design review
 -----------------------------
@@ -630,9 +630,11 @@ specification's three corners. The README gives the full table.
      - medium
      - No data-dependent switching on the latch's decision edge; gsb_trngcap_1 only smooths the
        latch's own draw.
-     - The block's controller switches every register, word line and sense clock at a rising edge and
-       pauses the latch for a whole readout; the Verilog bench fails an edge within 2 ns of a
-       decision. The run beside a switching flip-flop comes with gsb_trngcap_1; on signoff/pending.
+     - The latch decides in alternate cycles, every register whose next value depends on the bits
+       holds through each decision edge, and the latch pauses for a whole readout (doc/block.rst,
+       Random bits). The Verilog bench fails a readout edge within 2 ns of a decision and, on a
+       gate-level netlist, a bit-dependent register with D unlike Q at a decision (Table 10, K-1).
+       The run beside a switching flip-flop comes with gsb_trngcap_1; on signoff/pending.
    * - R4-5
      - At sf, 1.08 V, 125 C the stored-1 read took 1.55 ns, over sense_delay's 1.0 ns.
      - low
@@ -798,6 +800,83 @@ rows; each failing case is what the flow or signoff printed.
      - low
      - None yet. CTS_CLUSTER_SIZE = 8 left the same tree, in a run outside CI.
      - The flow's final report; on signoff/pending.
+
+Review of the block
+-------------------
+
+A second reviewer (a helper) read the block's design note, RTL, SDC, timing script, floorplan and
+bench, ran the bench with single-line mutants of the RTL and probed the routed netlist, before the
+figures in the README were taken. Table 10 holds its findings.
+
+.. list-table:: Table 10. Findings of the review of the block
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K-1
+     - A kit flip-flop switches its master latch at clk's falling edge when its D differs from its Q.
+       The ones counter's D was ones + Q of the latch, so after a counted 1 its masters switched at
+       the next decision edge and after a 0 they did not (ones[0] at 2,054 of 2,064 decisions after a
+       1 and 7 of 2,049 after a 0 on the routed netlist).
+     - medium
+     - The latch decides in alternate cycles; a plain register reads its Q, and every register that
+       depends on the bits updates only under an enable that is high between two decisions.
+     - The bench's register check (block/bench/registers.py) on the Yosys-mapped RTL in the tests and
+       on the routed netlist in `make block`; the fault block_counts_at_decision fails it.
+   * - K-2
+     - The bench passed a block whose RE_N never rose after a readout.
+     - medium
+     - The bench checks RE_N high whenever the block is idle.
+     - The fault block_re_n_stays_low.
+   * - K-3
+     - The bench passed trng_bit stuck at 0, and the test's pattern read a share of 0.0000 as a pass.
+     - medium
+     - The bench fails a share of ones outside 0.5 +/- 0.031 among 4,096 delivered bits.
+     - The fault block_trng_bit_stuck, and cases just inside and past the bound.
+   * - K-4
+     - block/timing.tcl exited 0 with a negative slack, and no check held the latch's 10 ns reset.
+     - medium
+     - The script fails on a negative setup, hold or pulse-width slack or a slew or capacitance
+       violation, and the SDC sets a least low time of 10 ns on the latch's CLK.
+     - tests/test_block.py: a 10 ns period fails, and least low times of 12.4 and 12.6 ns pass and
+       fail.
+   * - K-5
+     - The fixed fine start code of 22 gave a largest output bias of 0.0085 to 0.0101 at fast over four
+       seeds of the loop's model, over the 0.008 on which the window length rests; 23 gave 0.0073 to
+       0.0080 and was no worse at typ or slow.
+     - medium
+     - The fine code after reset is 23.
+     - The reviewer's runs of gusset_bits/trng_loop.py, outside CI; the bench checks the code after
+       reset.
+   * - K-6
+     - The readout during the calibration fell after the coarse search, so a pause of the search was
+       never run.
+     - low
+     - The bench's second readout now falls in the third search window.
+     - The bench checks coarse steps before and after it and TRIM unchanged across every readout.
+   * - K-7
+     - Neither bit drop was tested, and the note's reason for the first drop did not hold.
+     - low
+     - The latch model returns x for a decision within 25 ns of a change of TRIM; the note gives the
+       reasons as they stand.
+     - The fault block_no_settling_drop.
+   * - K-8
+     - The RTL bench could not see the word lines' reset gating, since the reset also clears the row
+       selects.
+     - low
+     - The bench forces the row selects high during reset.
+     - The fault block_word_line_reset_ungated.
+   * - K-9
+     - The note named set_annotated_delay, which this OpenSTA lacks, claimed tap gaps of one column in
+       every row and placement by name for cells that the placer places.
+     - low
+     - The note says that the flow's write_sdc drops assigned delays, that the random-bit latch ties
+       its own wells between two taps, and which cells the floorplan places.
+     - doc/block.rst.
 
 Open rows
 ---------
