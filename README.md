@@ -234,6 +234,42 @@ capacitance runs find TRIM[5] still drawing charge some nanoseconds after its ed
 charge over 4.2 ns at typ for that reason (doc/characterise.rst). The readout block's controller does
 all of this (doc/block.rst).
 
+## Readout block
+
+gsb_pufblock (doc/block.rst) holds the 32 bits in four columns of eight, a sense latch on each
+column, one gsb_refgen_1 and gsb_trng_1 with its calibration loop, and a controller of the kit's
+cells. It reads the bits out serially, four at a time through a 4-bit shift register, and delivers
+random bits once the loop has balanced the latch. `make block` runs OpenROAD-flow-scripts (platform
+ihp-sg13g2) with the cells' LEF, Liberty and GDS, places the array by script on even rows and the
+logic by the placer, routes it, times it with the latches' real delays and runs the Verilog bench on
+the routed netlist. signoff's routed check then runs the kit's DRC and LVS on its GDS.
+
+The figures are from the CI run of cb66721 on 2 cores (`taskset -c 0,1`, below), from the flow's
+final report, build/block/timing.txt and signoff's report.
+
+| figure | value |
+| --- | --- |
+| die / core | 189.12 x 128.52 um / 150.72 x 90.72 um, 13,673 um2 |
+| cells in the core | 9,718 um2, a utilisation of 71.1% |
+| the 32 bits | 812.9 um2, 8.4% of the cells; 1,121 um2 (11.5%) with the four sense latches and the reference |
+| gsb_trng_1 | 968.9 um2, 10.0% |
+| the kit's cells (controller, shift register, calibration loop, clock tree) | 7,562 um2 |
+| clock | 25 ns, met at slow with 6.918 ns of setup slack (7.075 ns at fast); hold slack 0.315 ns at slow and 0.130 ns at fast |
+| antennas | the flow's check_antennas after detailed routing: 0 net and 0 pin violations |
+| signoff's routed check | the kit's DRC clean, LVS 5,285 devices matched, every drawn row cell used as drawn |
+| Verilog bench on the routed netlist | passes at all three offsets; 0.5020, 0.4990 and 0.5029 of ones in 4,096 delivered bits |
+
+The worst setup path is the random-bit latch's read, half a clock from the decision at clk's falling
+edge, with the latch's arc set to 5.4 ns; the sense latches' paths, with 1.464 ns, keep 22.95 ns. Run
+without those two delays, block/timing.tcl gives 10.607 ns at slow, the same as the flow's own final
+report, a second calculation of that figure. For comparison, a readout register of 32 sg13g2_dfrbpq_1
+would take 1,568 um2, nearly twice the bits. The logic is large beside the array: 72 flip-flops, most of
+them in the calibration loop's counters, and a clock tree of 25 buffers and 9 inverters take
+most of it.
+
+The flow's final report holds one max-fanout violation, the clock tree's root buffer driving 16 level
+buffers against the kit's default_max_fanout of 8; it stands on signoff/pending.
+
 ## Commands
 
 | command | does |
@@ -267,25 +303,31 @@ pairs TA and TB, GA and GB, and DA and DB.
 
 ## Measured
 
-The times below are from `bash .ci/run` on fresh clones of commit 3c1b5ac, with an empty HOME, on this
-machine: once held to 2 cores with `taskset -c 0,1` and once to the other 6 cores, side by side. Both
-runs ended SIGNOFF OPEN, with every unmet item on signoff/pending, and the rules check passed on all 77
-rows.
+The times below are from `bash .ci/run` on fresh clones of commit cb66721, with an empty HOME, on this
+machine: once held to 2 cores with `taskset -c 0,1` and once to the other 6 cores, side by side, so
+that each run slowed the other. Both runs ended SIGNOFF OPEN, with every unmet item on
+signoff/pending, 476 tests passed and 1 expected failure (a listed miss), and the rules check passed
+on all 77 rows.
 
 | step | 6 cores | 2 cores | plan's share on 2 cores |
 | --- | --- | --- | --- |
-| set-up: .venv and the package | 21 s | 20 s | 4 min for set-up, pytest and rules check |
-| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 179 s | 498 s | 2 + 7 min |
-| `make test`: rules check, pytest, `signoff run` | 648 s | 1319 s | |
-| of which pytest (408 tests) | 196 s | 253 s | |
-| of which signoff's logic and spec checks, which run together | 402 s | 1003 s | 4 + 25 min |
-| of which signoff's faults check | 19 s | 23 s | 2 min |
-| all of .ci/run | 848 s | 1837 s | 60 min |
+| set-up: .venv and the package | 21 s | 23 s | 4 min for set-up, pytest and rules check |
+| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 222 s | 578 s | 2 + 7 min |
+| `make block`: the flow, its timing, CDL and Verilog bench | 388 s | 471 s | 6 min |
+| of which the flow's detailed routing | 292 s | 356 s | |
+| `make test`: rules check, pytest, `signoff run` | 764 s | 1220 s | |
+| of which pytest (477 tests) | 279 s | 260 s | |
+| of which signoff's logic and spec checks, which run together | 429 s | 893 s | 4 + 25 min |
+| of which signoff's routed check | 74 s | 121 s | within 8 min for the drawn checks and the routed block |
+| of which signoff's faults check | 16 s | 19 s | 2 min |
+| all of .ci/run | 1395 s | 2292 s | 60 min |
 
-`make lib` took 498 s on 2 cores, within its share of 540 s. The same step took 629 s in the run of
-afc195d, with the same characterisation of gsb_trng_1, so runs on this machine spread by about a fifth
-and the margin of 42 s is within that spread. signoff's logic and spec checks took 121 s more on 2 cores
-than in that run; the benches' share of the growth was not split out.
+On 2 cores `make lib` took 578 s against its share of 540 s, and `make block` 471 s against the plan's
+6 minutes for the block flow. An earlier pair of runs of 7aeacf0, with the same cells and flow and the
+controller before its review, took 449 s and 325 s for the two on 2 cores, so runs on this machine
+spread by a quarter or more. Both misses stand on signoff/pending. The detailed router takes three
+quarters of the block's time on either number of cores: it starts from 390 violations and needs six
+passes to clear them.
 
 Cost of the benches on this machine with one core a run, ngspice alone on a deck as signoff wrote it,
 the least of three runs unless the row says otherwise (trng from the run of afc195d):
