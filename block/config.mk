@@ -25,6 +25,7 @@ export CORNERS = slow fast
 export DIE_AREA = 0 0 189.12 128.52
 export CORE_AREA = 19.2 18.9 169.92 109.62
 export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(BLOCK_DIR)/fastroute.tcl
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/floorplan.tcl
 export POST_PDN_TCL = $(BLOCK_DIR)/power_grid.tcl

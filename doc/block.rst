@@ -160,7 +160,9 @@ rows with VSS at their bottom, with a gsb_tap2h beside each column. In those row
 exceeds one column, 34.08 um, within the plan's 38.4 um. The random-bit latch, 128.16 um wide, ties its
 own wells (README, Random-bit latch) and stands between two taps. The placer places the logic around them. block/make_tracks.tcl
 sets the vertical layers at the site's 0.48 um, half a site in from the core's edge where the cells'
-Metal2 pins lie, and the horizontal layers at their technology pitch of 0.42 um.
+Metal2 pins lie, and the horizontal layers at their technology pitch of 0.42 um. block/fastroute.tcl
+holds back 30% of each routing layer in global routing, against the platform's 5%, which spreads the
+wires and shortens the detailed routing by about a fifth.
 
 Three steps of the flow needed care for the project's cells:
 
