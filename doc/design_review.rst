@@ -137,8 +137,8 @@ Findings of the design review
      - high
      - A share for each step (the plan, section Budgets), one transient a sample, the BL/BLB fault aimed
        at logic, the load-ratio fault at tamper_vtrip, constraints on a 3 x 3 grid.
-     - Each step's share is measured in the README as it lands. Step 5 holds the first release's whole
-       run to 60 minutes (not built yet).
+     - Each step's share is measured in the README as it lands. With the block, the first release's
+       whole run took 36 minutes on 2 cores, every step within its share (the README, Measured).
    * - DR-11
      - TRNG without trim; trim step unbounded
      - An untrimmed latch has about 7.8 mV of offset sigma against about 0.9 mV of noise, so it is
@@ -284,7 +284,9 @@ run from its run.sh; study/read_path holds the schematic decks that sized the re
        stored values at every corner (read_ok 1) with clk_q_ns 0.461, 0.726 and 0.306 ns at typ,
        slow and fast. gsb_pufsa_1 has a PMOS input pair for these levels (study/read_path). The
        test test_swapped_latch_inputs_read_wrong_values in tests/test_pufsense.py applies the BL/BLB
-       fault to a copy and sees read_ok 0. saoffset comes with step 4 and the controller with step 5.
+       fault to a copy and sees read_ok 0. saoffset comes with step 4. The block's controller loads
+       the latches' Q one full clock after their CLK rises (doc/block.rst, Readout), and its bench
+       checks a full cycle of word line before each sense clock.
    * - R2-4
      - Routed latch nodes unbalance the random-bit latch beyond its trim.
      - medium

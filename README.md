@@ -244,7 +244,7 @@ ihp-sg13g2) with the cells' LEF, Liberty and GDS, places the array by script on 
 logic by the placer, routes it, times it with the latches' real delays and runs the Verilog bench on
 the routed netlist. signoff's routed check then runs the kit's DRC and LVS on its GDS.
 
-The figures are from the CI run of cb66721 on 2 cores (`taskset -c 0,1`, below), from the flow's
+The figures are from the CI run of 3f008f5 on 2 cores (`taskset -c 0,1`, below), from the flow's
 final report, build/block/timing.txt and signoff's report.
 
 | figure | value |
@@ -254,14 +254,14 @@ final report, build/block/timing.txt and signoff's report.
 | the 32 bits | 812.9 um2, 8.4% of the cells; 1,121 um2 (11.5%) with the four sense latches and the reference |
 | gsb_trng_1 | 968.9 um2, 10.0% |
 | the kit's cells (controller, shift register, calibration loop, clock tree) | 7,562 um2 |
-| clock | 25 ns, met at slow with 6.918 ns of setup slack (7.075 ns at fast); hold slack 0.315 ns at slow and 0.130 ns at fast |
+| clock | 25 ns, met at slow with 6.922 ns of setup slack (7.080 ns at fast); hold slack 0.316 ns at slow and 0.130 ns at fast |
 | antennas | the flow's check_antennas after detailed routing: 0 net and 0 pin violations |
 | signoff's routed check | the kit's DRC clean, LVS 5,285 devices matched, every drawn row cell used as drawn |
 | Verilog bench on the routed netlist | passes at all three offsets; 0.5020, 0.4990 and 0.5029 of ones in 4,096 delivered bits |
 
 The worst setup path is the random-bit latch's read, half a clock from the decision at clk's falling
 edge, with the latch's arc set to 5.4 ns; the sense latches' paths, with 1.464 ns, keep 22.95 ns. Run
-without those two delays, block/timing.tcl gives 10.607 ns at slow, the same as the flow's own final
+without those two delays, block/timing.tcl gives 10.612 ns at slow, the same as the flow's own final
 report, a second calculation of that figure. For comparison, a readout register of 32 sg13g2_dfrbpq_1
 would take 1,568 um2, nearly twice the bits. The logic is large beside the array: 72 flip-flops, most of
 them in the calibration loop's counters, and a clock tree of 25 buffers and 9 inverters take
@@ -303,31 +303,32 @@ pairs TA and TB, GA and GB, and DA and DB.
 
 ## Measured
 
-The times below are from `bash .ci/run` on fresh clones of commit cb66721, with an empty HOME, on this
-machine: once held to 2 cores with `taskset -c 0,1` and once to the other 6 cores, side by side, so
-that each run slowed the other. Both runs ended SIGNOFF OPEN, with every unmet item on
-signoff/pending, 476 tests passed and 1 expected failure (a listed miss), and the rules check passed
-on all 77 rows.
+The times below are from `bash .ci/run` on fresh clones with an empty HOME on this machine: commit
+3f008f5 held to 2 cores with `taskset -c 0,1` and run alone, and commit cb66721, whose flow lacked
+block/fastroute.tcl, held to 2 cores and to the other 6 cores side by side, so that each of those two
+runs slowed the other. All three ended SIGNOFF OPEN, with every unmet item on signoff/pending, 476
+tests passed and 1 expected failure (a listed miss), and the rules check passed on all 77 rows.
 
-| step | 6 cores | 2 cores | plan's share on 2 cores |
-| --- | --- | --- | --- |
-| set-up: .venv and the package | 21 s | 23 s | 4 min for set-up, pytest and rules check |
-| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 222 s | 578 s | 2 + 7 min |
-| `make block`: the flow, its timing, CDL and Verilog bench | 388 s | 471 s | 6 min |
-| of which the flow's detailed routing | 292 s | 356 s | |
-| `make test`: rules check, pytest, `signoff run` | 764 s | 1220 s | |
-| of which pytest (477 tests) | 279 s | 260 s | |
-| of which signoff's logic and spec checks, which run together | 429 s | 893 s | 4 + 25 min |
-| of which signoff's routed check | 74 s | 121 s | within 8 min for the drawn checks and the routed block |
-| of which signoff's faults check | 16 s | 19 s | 2 min |
-| all of .ci/run | 1395 s | 2292 s | 60 min |
+| step | 2 cores, alone (3f008f5) | 2 cores, beside (cb66721) | 6 cores, beside (cb66721) | plan's share on 2 cores |
+| --- | --- | --- | --- | --- |
+| set-up: .venv and the package | 18 s | 23 s | 21 s | 4 min for set-up, pytest and rules check |
+| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 463 s | 578 s | 222 s | 2 + 7 min |
+| `make block`: the flow, its timing, CDL and Verilog bench | 301 s | 471 s | 388 s | 6 min |
+| of which the flow's detailed routing | 200 s | 356 s | 292 s | |
+| `make test`: rules check, pytest, `signoff run` | 1349 s | 1220 s | 764 s | |
+| of which pytest (477 tests) | 252 s | 260 s | 279 s | |
+| of which signoff's logic and spec checks, which run together | 1038 s | 893 s | 429 s | 4 + 25 min |
+| of which signoff's routed check | 94 s | 121 s | 74 s | within 8 min for the drawn checks and the routed block |
+| of which signoff's faults check | 21 s | 19 s | 16 s | 2 min |
+| all of .ci/run | 2131 s | 2292 s | 1395 s | 60 min |
 
-On 2 cores `make lib` took 578 s against its share of 540 s, and `make block` 471 s against the plan's
-6 minutes for the block flow. An earlier pair of runs of 7aeacf0, with the same cells and flow and the
-controller before its review, took 449 s and 325 s for the two on 2 cores, so runs on this machine
-spread by a quarter or more. Both misses stand on signoff/pending. The detailed router takes three
-quarters of the block's time on either number of cores: it starts from 390 violations and needs six
-passes to clear them.
+Run alone on 2 cores, every step keeps within its share. Beside another run, `make lib` and
+`make block` went over theirs, and signoff's checks took 145 s less in the run beside than in the run
+alone, so runs on this machine spread by a quarter or more. The detailed router takes two thirds of
+the block's time: it starts from about 390 violations and needs five or six passes to clear them;
+block/fastroute.tcl shortened it from 356 s to 200 s on 2 cores between these runs, of which about a
+fifth is the change itself (235 s against 181 s in runs of one netlist on two free cores) and the rest
+the other run's load.
 
 Cost of the benches on this machine with one core a run, ngspice alone on a deck as signoff wrote it,
 the least of three runs unless the row says otherwise (trng from the run of afc195d):
