@@ -42,7 +42,8 @@ build/lib.done: build/cells.done signoff/gusset.limits.toml
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_RUN := build/block/flow
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/gsb_pufblock/base
-BLOCK_SOURCES := $(wildcard block/*.mk block/*.tcl block/*.sdc block/rtl/*.v)
+BLOCK_SOURCES := $(wildcard block/*.mk block/*.tcl block/*.sdc block/rtl/*.v block/powerup.vh \
+	block/bench/* cells/*/*.v)
 block: build/block.done
 build/block.done: build/lib.done $(BLOCK_SOURCES) lef/gsb_site.lef
 	rm -rf $(BLOCK_RUN) build/block/bench
