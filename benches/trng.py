@@ -105,7 +105,8 @@ def table(stages):
 def deck(header, netlist, vdd, process, stages):
     """benches/trng.sp with its braces filled; header and netlist are paths."""
     window = WINDOW[process]
-    values = {"header": header, "netlist": netlist, "vdd": f"{vdd:g}", "stop": f"{window:.6g}",
+    values = {"header": header, "netlist": netlist, "vdd": f"{vdd:g}", "half": f"{vdd / 2:g}",
+              "stop": f"{window:.6g}",
               "short": f"{window * SHORT:.6g}", "spacing": f"{window / GRID:.6g}",
               "points": f"{POINTS}", "grid": f"{GRID}", "shortpoints": f"{round(GRID * SHORT) - 1}",
               "table": table(stages)}
@@ -137,6 +138,17 @@ def read_capacitance(log):
     value = number(found[0])
     if not 1e-15 < value < 1e-12:
         raise BenchError(f"capacitance {value} F is out of any sensible range")
+    return value
+
+
+def read_opening(log):
+    """Time at which the equalizer opens, s; the clock edge takes 20 ps from 0."""
+    found = re.findall(r"^opens (\S+)$", log, re.M)
+    if len(found) != 1:
+        raise BenchError("no line for the equalizer's opening")
+    value = number(found[0])
+    if not 10e-12 < value < 200e-12:
+        raise BenchError(f"the equalizer opens at {value} s, outside the clock edge's 10 to 200 ps")
     return value
 
 
@@ -230,9 +242,11 @@ def worst_step(balances):
 def figures(log, stages, temp):
     """The figures of one run, as printed lines, from its log."""
     ceff = read_capacitance(log)
+    opening = read_opening(log)
     turns = read_stages(log, stages)
     centre, end = cover_balances(turns)
-    lines = [f"offset_mv = {centre * 1e3:.4f}", f"cover = {cover(centre, end, RESOLUTION):.4f}"]
+    lines = [f"offset_mv = {centre * 1e3:.4f}", f"cover = {cover(centre, end, RESOLUTION):.4f}",
+             f"opens_ps = {opening * 1e12:.2f}"]
     fine = {stage.step: -turns[stage.name].turn for stage in stages if stage.step is not None}
     if fine:
         step, code = worst_step(fine)

@@ -1,6 +1,6 @@
 * trng: gsb_trng_1 with its trim on sources, a clock edge and a charge injected at release
 * benches/trng.py fills the braces and runs this deck once for each corner and sample. TA and TB
-* are shorted until CLK rises; at the clock's midpoint a 2 ps pulse injects the charge v(charge)
+* are shorted until CLK rises; as the equalizer opens a 2 ps pulse injects the charge v(charge)
 * into TA and out of TB. The balance of a trim code is the charge at which the sign of TA - TB at
 * the end of the window turns, written as the difference 2q/C.
 *
@@ -34,9 +34,9 @@ VT12 trim12 0 0
 Xdut clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 q vdd 0 gsb_trng_1
 CQ q 0 5f
 
-* A DC source that the stages alter times a pulse of unit area (2 ps with 0.5 ps ramps, centred on
-* the clock's midpoint), so that no reset reads the models again. The latch nodes have no pin, so
-* the charge reaches them by name.
+* A DC source that the stages alter times a pulse of unit area (2 ps with 0.5 ps ramps, from the
+* equalizer's opening, set below), so that no reset reads the models again. The latch nodes have no
+* pin, so the charge reaches them by name.
 VCHARGE charge 0 0
 VSHAPE shape 0 pwl(0 0 10p 0 10.5p 666.6666667g 11.5p 666.6666667g 12p 0)
 BA 0 xdut.ta i = v(charge) * v(shape)
@@ -134,6 +134,18 @@ op
 ac lin 1 1e9 1e9
 let ceff = 2 * imag(1 / (v(xdut.ta) - v(xdut.tb))) / (2 * pi * 1e9)
 echo "capacitance $&ceff"
+destroy
+
+* The equalizer opens when its NMOS gate CLKN falls through half the supply, after the clock's
+* own midpoint; its PMOS is off by then. A charge injected earlier is partly shorted away, so the
+* pulse starts there.
+tran 0.1p 200p
+meas tran opens when v(xdut.clkn)={half} fall=1
+echo "opens $&opens"
+let pulsetop = opens + 0.5p
+let pulsefall = opens + 1.5p
+let pulseend = opens + 2p
+alter @VSHAPE[pwl] = [ 0 0 $&opens 0 $&pulsetop 666.6666667e9 $&pulsefall 666.6666667e9 $&pulseend 0 ]
 destroy
 
 repeat $&stages

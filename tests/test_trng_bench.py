@@ -20,13 +20,15 @@ def read(name):
     return (LOGS / name).read_text()
 
 
-# Figures of a recorded sample and a recorded corner run
+# Figures of a recorded sample and a recorded corner run; each log's opening line was added when the
+# bench began to inject at the equalizer's opening
 def test_balance_is_the_negative_of_the_turning_point():
     """A turning point at a positive difference means the latch itself leans toward TB high."""
     centre, end = bench.cover_balances(bench.read_stages(read("good.log"), SAMPLE))
     assert centre == pytest.approx(-15.361274386e-3)
     assert end == pytest.approx(20.77151049e-3)
-    assert bench.figures(read("good.log"), SAMPLE, 25) == ["offset_mv = -15.3613", "cover = 2.3522"]
+    assert bench.figures(read("good.log"), SAMPLE, 25) == ["offset_mv = -15.3613", "cover = 2.3522",
+                                                           "opens_ps = 40.54"]
 
 
 def test_corner_run_gives_the_worst_fine_step_over_the_noise():
@@ -45,6 +47,22 @@ def test_end_on_the_wrong_side_gives_a_negative_cover():
 def test_capacitance_must_be_one_sensible_line(name):
     with pytest.raises(bench.BenchError):
         bench.read_capacitance(read(name))
+
+
+@pytest.mark.parametrize("log", ["", "opens 4.0E-11\nopens 5.0E-11\n", "opens x\n", "opens nan\n"])
+def test_opening_must_be_one_readable_line(log):
+    with pytest.raises(bench.BenchError):
+        bench.read_opening(log)
+
+
+@pytest.mark.parametrize("value, good", [("1.0E-11", False), ("1.01E-11", True), ("2.0E-10", False),
+                                         ("1.99E-10", True)])
+def test_opening_limits(value, good):
+    if good:
+        assert bench.read_opening(f"opens {value}\n") == float(value)
+    else:
+        with pytest.raises(bench.BenchError):
+            bench.read_opening(f"opens {value}\n")
 
 
 @pytest.mark.parametrize("value, good", [("1.0E-12", False), ("9.99E-13", True), ("1.0E-15", False),
