@@ -23,7 +23,8 @@ COARSE_BITS = 6
 PINS = 13
 HISTORIES = ("one", "zero")       # Q high (TA won) and Q low (TB won) before the reset
 HELD = 1e-9                       # CLK high from the held decision until its fall's midpoint
-RESET = 12.5e-9                   # CLK low, midpoint to midpoint: the block's high phase of clk
+RESET = 12.5e-9                   # CLK low, midpoint to midpoint: the block's high phase of clk;
+                                  # a run with the parameter reset_ns (signoff's --at) takes that
 EDGE = 50e-12                     # CLK's fall and rise
 WINDOW = {"tt": 1.2e-9, "ss": 2.0e-9, "ff": 0.8e-9}   # after the rise's midpoint
 GRID = 16                         # times on which TA - TB is read, the last at the window's end
@@ -60,16 +61,16 @@ def trim_levels(vdd, code=CODE):
     return [vdd if word >> pin & 1 else 0.0 for pin in range(PINS)]
 
 
-def times(process):
+def times(process, reset=RESET):
     """The rise's midpoint, the grid after it and the run's end."""
-    rise = HELD + RESET
+    rise = HELD + reset
     window = WINDOW[process]
     grid = [rise + window * (point + 1) / GRID for point in range(GRID)]
     return rise, grid, grid[-1]
 
 
-def clock(vdd, process):
-    rise, _, _ = times(process)
+def clock(vdd, process, reset=RESET):
+    rise, _, _ = times(process, reset)
     half = EDGE / 2
     points = [(0, vdd), (HELD - half, vdd), (HELD + half, 0), (rise - half, 0), (rise + half, vdd)]
     return " ".join(f"{time * 1e12:.4f}p {level:g}" for time, level in points)
@@ -95,14 +96,14 @@ def capacitance_deck(header, netlist, vdd):
             + 'echo "capacitance $&ceff"\n.endc\n.end\n')
 
 
-def runs_deck(header, netlist, vdd, process, ceff, history, differences):
+def runs_deck(header, netlist, vdd, process, ceff, history, differences, reset=RESET):
     """One transient for each injected difference, all from the same held decision. Every deck of a
     run holds the same devices in the same order under the sample's seed, so all draw the same
     mismatch."""
-    rise, grid, stop = times(process)
+    rise, grid, stop = times(process, reset)
     high, low = (vdd, 0) if history == "one" else (0, vdd)
     lines = [f"* trngreset: balance after a decided {history} and the reset", common(header, netlist, vdd),
-             f"VCLK clk 0 pwl({clock(vdd, process)})", instance("dut", "clk"),
+             f"VCLK clk 0 pwl({clock(vdd, process, reset)})", instance("dut", "clk"),
              "* A DC source that each run alters times a pulse of unit area, so that no reset reads the",
              "* models again.",
              "VCHARGE charge 0 0",
@@ -222,6 +223,10 @@ def main():
     process = os.environ["SIGNOFF_PROCESS"]
     if process not in WINDOW:
         raise BenchError(f"no window for process {process}")
+    reset_ns = float(os.environ.get("SIGNOFF_RESET_NS", RESET * 1e9))
+    if not 1 <= reset_ns <= 100:
+        raise BenchError(f"a reset of {reset_ns:g} ns is outside 1 to 100 ns")
+    reset = reset_ns * 1e-9
     ceff = read_capacitance(simulate(capacitance_deck(header, netlist, vdd), folder, "capacitance"))
     balances = {}
     for history in HISTORIES:
@@ -230,7 +235,7 @@ def main():
         def simulate_pair(differences):
             name = f"{history}{len(rounds)}"
             rounds.append(name)
-            text = runs_deck(header, netlist, vdd, process, ceff, history, differences)
+            text = runs_deck(header, netlist, vdd, process, ceff, history, differences, reset)
             return read_runs(simulate(text, folder, name), history, differences)
 
         try:

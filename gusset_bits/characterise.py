@@ -193,7 +193,7 @@ TRNG = CellPlan(
     name="gsb_trng_1", inputs=("CLK", *TRIM), output="Q", clock="CLK",
     arcs=(ClockedArc(dict.fromkeys(TRIM, 0), 1), ClockedArc(dict.fromkeys(TRIM, 1), 0)),
     rest={"CLK": 1, **dict.fromkeys(TRIM, 0), "Q": 1}, memory={"qi": 1, "qn": 0},
-    evaluated={"ta": 1, "tb": 0}, random=True, decision=0.6, settling=3.0, long_runs=True)
+    evaluated={"ta": 1, "tb": 0}, random=True, decision=0.8, settling=3.0, long_runs=True)
 PLANS = {plan.name: plan for plan in (PUFCELL, PUFSA, REFGEN, TAP, TRNG)}
 
 

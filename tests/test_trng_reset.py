@@ -185,15 +185,36 @@ def test_bench_without_its_environment_fails():
 
 
 # The extracted cell at the cold, low-supply slow points
-@pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending, tests:trng_reset_cold): the latch "
-                   "holds its decision through the reset at ss, 1.08 V, -40 C")
 def test_reset_clears_the_previous_decision_at_cold_slow_points():
     """signoff runs the bench on the extracted cell at ss, 1.08 V, -40 C and -30 C; the row holds the
     difference between the two histories to 0.14 of the noise sigma."""
     need("signoff")
     result = subprocess.run(["signoff", "sim", "signoff/trngreset.toml", "trngreset", "--corner",
-                             "ss_1p08V_m40C,ss_1p08V_m30C", "-j", "2"], cwd=ROOT, capture_output=True,
+                             "ss_1p08V_m40C,ss_1p08V_m30C", "--samples", "0", "-j", "2",
+                             "--out", "build/signoff/trngreset_cold"], cwd=ROOT, capture_output=True,
                             text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert re.search(r"^row trng_reset, met: ", output, re.M), output
+
+
+@pytest.mark.parametrize("reset_ns, outside", [("0.99", True), ("1", False), ("100", False), ("100.01", True),
+                                               ("x", False)])
+def test_reset_parameter_limits(tmp_path, reset_ns, outside):
+    """A reset outside 1 to 100 ns is refused before any run; one inside goes on and fails here only
+    at its missing netlist. An unreadable value fails too."""
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.2", SIGNOFF_TEMP="25",
+               SIGNOFF_PROCESS="tt", SIGNOFF_RESET_NS=reset_ns)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "trng_reset.py")], capture_output=True,
+                            text=True, env=env, timeout=300)
+    assert result.returncode == 1
+    assert ("outside 1 to 100 ns" in result.stderr) == outside, result.stderr
+
+
+def test_deck_takes_a_shorter_reset():
+    text = bench.runs_deck("header.spice", "cells.spice", 1.2, "tt", 28e-15, "one", [-1e-3, 1e-3], 5e-9)
+    clock = re.search(r"^VCLK clk 0 pwl\((.+)\)$", text, re.M).group(1).split()
+    times = [float(value.rstrip("p")) * 1e-12 for value in clock[0::2]]
+    assert (times[3] + times[4]) / 2 - (times[1] + times[2]) / 2 == pytest.approx(5e-9)

@@ -4,8 +4,10 @@
 * (GA, GB), whose coarse legs TRIM[5:0] move from side B to side A, and below it a strong footer
 * (HA, HB), whose fine legs TRIM[12:6] sit on side A only. Raising either code lowers the balance
 * toward TA low. NAND gates pass TA and TB while CLK is high, through inverters to a NOR SR latch,
-* and Q is high when TA won. The inverters keep the held bit's load off the NAND outputs, which
-* couple back into TA and TB. No latch node leaves the cell. The random-bit study sized it.
+* and Q is high when TA won. A small NMOS on CLKN holds each NAND's inner node at VSS while CLK is
+* low, so that the node keeps no charge from the previous decision. The inverters keep the held
+* bit's load off the NAND outputs, which couple back into TA and TB. No latch node leaves the
+* cell. The random-bit study sized it.
 .SUBCKT gsb_trng_1 CLK TRIM[0] TRIM[1] TRIM[2] TRIM[3] TRIM[4] TRIM[5] TRIM[6] TRIM[7] TRIM[8] TRIM[9] TRIM[10] TRIM[11] TRIM[12] Q VDD VSS
 *.PININFO CLK:I TRIM[0]:I TRIM[1]:I TRIM[2]:I TRIM[3]:I TRIM[4]:I TRIM[5]:I TRIM[6]:I TRIM[7]:I TRIM[8]:I TRIM[9]:I TRIM[10]:I TRIM[11]:I TRIM[12]:I Q:O VDD:B VSS:B
 MCN CLKN CLK VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
@@ -14,7 +16,7 @@ MNA TA TB GA VSS sg13_lv_nmos m=1 w=1000n l=500n ng=1
 MPA TA TB VDD VDD sg13_lv_pmos m=1 w=2000n l=500n ng=1
 MNB TB TA GB VSS sg13_lv_nmos m=1 w=1000n l=500n ng=1
 MPB TB TA VDD VDD sg13_lv_pmos m=1 w=2000n l=500n ng=1
-MEN TA CLKN TB VSS sg13_lv_nmos m=1 w=2000n l=130n ng=1
+MEN TA CLKN TB VSS sg13_lv_nmos m=1 w=4000n l=130n ng=1
 MEP TA CLK TB VDD sg13_lv_pmos m=1 w=2000n l=130n ng=1
 MFA GA VDD HA VSS sg13_lv_nmos m=1 w=300n l=260n ng=1
 MFB GB VDD HB VSS sg13_lv_nmos m=1 w=300n l=260n ng=1
@@ -55,10 +57,12 @@ MGA1 DA CLK GA2 VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
 MGA2 GA2 TA VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
 MGA3 DA TA VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
 MGA4 DA CLK VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
+MGA5 GA2 CLKN VSS VSS sg13_lv_nmos m=1 w=150n l=500n ng=1
 MGB1 DB CLK GB2 VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
 MGB2 GB2 TB VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
 MGB3 DB TB VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
 MGB4 DB CLK VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
+MGB5 GB2 CLKN VSS VSS sg13_lv_nmos m=1 w=150n l=500n ng=1
 MBA DAN DA VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
 MBB DAN DA VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MBC DBN DB VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1

@@ -404,6 +404,12 @@ def heights(rules):
 # Split devices are drawn as one half on each side of the axis, so that the core stays a mirror
 # image; their halves are parallel fingers of the CDL's device.
 SPLIT = ("MCN", "MCP", "MON", "MOP")
+# The equalizer's NMOS is drawn as three fingers, half its width on the axis and a quarter on each
+# side of it, so that the strip stays a mirror image and keeps the height of its middle finger.
+EQUALIZER = "MEN"
+EQUALIZER_SIDE = "MEN.side"
+# Side A's discharge device on GA2, drawn for side B as its mirror (MGB5)
+DISCHARGE = "MGA5"
 
 
 def core_sizes(sizes):
@@ -413,6 +419,12 @@ def core_sizes(sizes):
         if size["ng"] != 1 or size["m"] != 1:
             continue
         finger = size["w"] / 2 if name in SPLIT else size["w"]
+        if name == EQUALIZER:
+            finger, side = snap_down(size["w"] / 2), snap_down(size["w"] / 4)
+            if abs(finger + 2 * side - size["w"]) > TOLERANCE:
+                raise DrawError(f"{CELL}: {name}'s width {size['w']:g} um does not split into fingers "
+                                "of a half and two quarters on the grid")
+            out[EQUALIZER_SIDE] = (side, size["l"])
         out[name] = (finger, size["l"])
     return out
 
@@ -428,8 +440,9 @@ class Core:
         level = self.level = heights(rules)
         space = rules.get("Act.b")
         pad = pad_size(rules)
-        items = ["CLKN", "MCN", "VSS", "MHA", "HA", "MFA", "GA", "MNA", "TA", "MEN",
-                 "TB", "MNB", "GB", "MFB", "HB", "MHB", "VSS", "MCN", "CLKN"]
+        items = ["CLKN", "MCN", "VSS", "MHA", "HA", "MFA", "GA", "MNA", "TA", EQUALIZER_SIDE, "TB",
+                 EQUALIZER, "TA", EQUALIZER_SIDE, "TB", "MNB", "GB", "MFB", "HB", "MHB", "VSS", "MCN",
+                 "CLKN"]
         probe = Row(rules, items, sizes, 0.0, bottom=level.nmos)
         self.nmos = Row(rules, items, sizes, -probe.end / 2, bottom=level.nmos)
         items = ["VDD", "MPA", "TA", "MEP", "TB", "MPB", "VDD"]
@@ -439,9 +452,11 @@ class Core:
         vss = -self.nmos.pad("VSS").x
         self.clock = Row(rules, ["VDD", "MCP", "CLKN"], sizes, vss - pad / 2, top=level.pmos)
         start = max(self.nmos.end, self.clock.end) + space
-        nand = ["DA", "MGA1", ("GA2", False), "MGA2", "VSS", "MBA", "DAN"]
+        # GA2's pad carries the discharge device, and the PMOS pad over it widens to match.
+        width = self.discharge_pad()
+        nand = ["DA", "MGA1", ("GA2", False, width), "MGA2", "VSS", "MBA", "DAN"]
         self.nand_n = Row(rules, nand, sizes, start, bottom=level.nmos)
-        nand = ["VDD", "MGA4", "DA", "MGA3", "VDD", "MBB", "DAN"]
+        nand = ["VDD", "MGA4", ("DA", True, width), "MGA3", "VDD", "MBB", "DAN"]
         self.nand_p = Row(rules, nand, sizes, start, top=level.pmos)
         start = self.nand_n.end + space
         latch = ["VSS", "MSA2", "QN", "MSA1", "VSS", "MON", "Q"]
@@ -454,6 +469,18 @@ class Core:
         self.tie_left = self.rows_end + rules.get("Gat.d")
         self.tie_right = self.tie_left + max(pad, snap_up(rules.get("Act.d") / tie))
         self.half = self.tie_right + rules.get("NW.e")
+
+    def discharge_pad(self):
+        """Width of GA2's pad, on which the discharge device stands turned by 90 degrees. Its gate
+        keeps a gate space from the poly lines of MGA1 and MGA2, with the riser to its contact on
+        the left and its end cap on the right clear of MGA2's contact."""
+        rules = self.rules
+        finger = self.sizes[DISCHARGE][0]
+        riser = finger / 2 + max(rules.get("Gat.c"), rules.get("Gat.d") + rules.get("Gat.a"))
+        head = rules.get("Cnt.a") + 2 * rules.get("Cnt.d")
+        cap = finger / 2 + rules.get("Gat.c") + (head - self.sizes["MGA2"][1]) / 2
+        # Twice a snapped half keeps the pad's centre on the grid.
+        return 2 * snap_up((riser + cap) / 2 + rules.get("Gat.b") - rules.get("Gat.d"))
 
     def side_rows(self):
         return (self.clock, self.nand_n, self.nand_p, self.latch_n, self.latch_p)
@@ -487,10 +514,10 @@ class Core:
         rail = rules.get("template.rail_width") / 2
         via_short = rules.get("V1.a") / 2 + rules.get("V1.c")
         vdd = rules.get("template.vdd_rail_y")
-        equalizer = self.nmos.pad("TA")
+        tallest = max(self.nmos.span(element)[1] for element in self.nmos.elements)
         ha = rail + rules.get("M1.b") + via_short
         ta = ha + 2 * m2
-        contact = (self.nmos.span(equalizer)[1] + rules.get("Cnt.e") + rules.get("Cnt.a") / 2)
+        contact = tallest + rules.get("Cnt.e") + rules.get("Cnt.a") / 2
         # The footer node GA runs lowest, HA above it, both out to the coarse legs.
         return {"GA": ha, "HA": ha + m2, "TA": ta, "QV": ta + m1, "DA": ta + 2 * m1,
                 "QN": ta + 3 * m1, "DAN": ta + 4 * m1,
@@ -521,12 +548,38 @@ class Core:
         for element in pmos.elements:
             if not element.gate and element.name == "VDD":
                 wires.column(pmos, element, to_y=rules.get("template.vdd_rail_y"), side_caps=True)
-        for device in ("MNA", "MNB"):
-            self.gate_line(centre, nmos.gate(device), n_low, p_high)
-        men = nmos.gate("MEN")
-        self.gate_line(centre, men, n_low, y["cross"])
+        # The pair's gates step over the NWell edge from the NMOS row to the narrower PMOS row.
+        for n_device, p_device in (("MNA", "MPA"), ("MNB", "MPB")):
+            n_gate, p_gate = nmos.gate(n_device), pmos.gate(p_device)
+            half = n_gate.size / 2
+            self.gate_line(centre, n_gate, n_low, y["above"] + half)
+            centre.rect("GatPoly", min(n_gate.x, p_gate.x) - half, y["above"] - half,
+                        max(n_gate.x, p_gate.x) + half, y["above"] + half)
+            self.gate_line(centre, p_gate, y["above"] - half, p_high)
+        # Equalizer: three fingers joined by a poly bar at the contact row
+        men = nmos.gate(EQUALIZER)
+        fingers = [element for element in nmos.elements if element.gate
+                   and element.name in (EQUALIZER, EQUALIZER_SIDE)]
+        for finger in fingers:
+            self.gate_line(centre, finger, n_low, y["cross"])
+        bar = rules.get("Cnt.a") / 2 + rules.get("Cnt.d")
+        outer = max(abs(finger.x) + finger.size / 2 for finger in fingers)
+        centre.rect("GatPoly", -outer, y["cross"] - bar, outer, y["cross"] + bar)
         wires.poly_contact(men.x, y["cross"])
         wires.line("Metal1", men.x, y["cross"], men.x, y["CLKN"])
+        # Inner pads of the equalizer: each joins the outer pad of its net across the axis on
+        # Metal2, the two routes each other's image turned by 180 degrees.
+        inner_ta, inner_tb = nmos.pad("TA", 1), nmos.pad("TB", 0)
+        outer_ta, outer_tb = nmos.pad("TA", 0), nmos.pad("TB", 1)
+        joint = snap_up(sum(self.nmos.span(inner_ta)) / 2)
+        # Each route's line passes the other's via at a Metal2 space.
+        step = snap_up((rules.get("M2.a") / 2 + rules.get("M2.b") + rules.get("V1.a") / 2
+                        + rules.get("M2.c1")) / 2)
+        for pad, outer_pad, level in ((inner_ta, outer_ta, joint - step), (inner_tb, outer_tb, joint + step)):
+            wires.contact(pad.x, joint, along_x=False)
+            wires.line("Metal1", pad.x, joint, pad.x, level)
+            wires.via1(pad.x, level)
+            wires.line("Metal2", pad.x, level, outer_pad.x, level)
         mep = pmos.gate("MEP")
         self.gate_line(centre, mep, pmos.span(mep)[0] - extension, y["top"])
         wires.poly_contact(mep.x, y["top"])
@@ -555,9 +608,10 @@ class Core:
                            element.height, element.contacts)
 
         def own(row, name, gate=False):
+            """The outermost element of that name on this side."""
             items = [e for e in row.elements if e.gate == gate and e.name in name
                      and sign * e.x > 0]
-            return mirrored(row, items[0])
+            return mirrored(row, max(items, key=lambda e: abs(e.x)))
 
         # The pair's drains: Metal2 from the NMOS pad to the PMOS pad
         drain_n, drain_p = own(nmos, ("TA", "TB")), own(pmos, ("TA", "TB"))
@@ -568,6 +622,7 @@ class Core:
         wires.via1(drain_n.x, y["TA"], along_x=False)
         wires.via1(drain_p.x, min(p_ys), along_x=False)
         wires.line("Metal2", drain_n.x, y["TA"], drain_n.x, min(p_ys))
+        wires.line("Metal2", drain_n.x, min(p_ys), drain_p.x, min(p_ys))
 
         # The pair's gate: contacted under the middle rail, with a stack to Metal3
         gate = own(nmos, ("MNA", "MNB"), gate=True)
@@ -615,6 +670,7 @@ class Core:
         wires.poly_contact(data.x, y["TA"])
         wires.via1(data.x, y["TA"], grow=("Metal1",))
         wires.line("Metal2", drain_n.x, y["TA"], data.x, y["TA"])
+        self.discharge(side, own(nmos, ("CLKN",)))
         wires.column(nand_n, nand_n.pad("VSS"), to_y=0.0)
         for pad in [e for e in nand_p.elements if not e.gate and e.name == "VDD"]:
             wires.column(nand_p, pad, to_y=vdd, side_caps=True)
@@ -661,6 +717,35 @@ class Core:
         wires.poly_contact(reset_gate.x, y["top"])
         wires.drains(latch_n, latch_n.pad("Q"), latch_p, latch_p.pad("Q"), y["QV"])
 
+    def discharge(self, side, clkn):
+        """The discharge device on GA2's pad. A strip rises from the pad under a horizontal gate to
+        a VSS pad, which Metal1 takes down to the rail. The gate's riser passes the VSS pad to a
+        contact at DAN's height, where CLKN comes on Metal1 from the clock inverter's drain
+        between DA's via and DA's line to MBA."""
+        rules, level = self.rules, self.level
+        y = self.levels()
+        wires = Wires(side)
+        finger, length = self.sizes[DISCHARGE]
+        pad = pad_size(rules)
+        space, cap = rules.get("Gat.d"), rules.get("Gat.c")
+        drain = self.nand_n.pad("GA2")
+        riser = drain.x - drain.size / 2 - space + rules.get("Gat.b")
+        edge = riser + rules.get("Gat.a")
+        left = max(edge + space, riser + cap)
+        right = left + finger
+        gate = level.nmos + drain.height + space
+        source = gate + length + space
+        side.rect("Activ", left, gate - space, right, source)
+        side.rect("Activ", left, source, left + pad, source + pad)
+        side.rect("GatPoly", riser, gate, right + cap, gate + length)
+        side.rect("GatPoly", riser, gate, edge, y["DAN"])
+        contact = riser + (rules.get("Cnt.a") + 2 * rules.get("Cnt.d")) / 2
+        wires.poly_contact(contact, y["DAN"])
+        wires.line("Metal1", clkn.x, y["DAN"], contact, y["DAN"])
+        tap = left + pad / 2
+        wires.contact(tap, source + pad / 2, along_x=False)
+        wires.line("Metal1", tap, source + pad / 2, tap, 0.0)
+
     def metal3_levels(self):
         """Metal3 tracks over the core: QN, QI and Q along the top, then the trim lines."""
         rules = self.rules
@@ -680,7 +765,7 @@ class Core:
         y = self.levels()
         m3 = self.metal3_levels()
         centre = Wires(Side(drawing, axis, 1))
-        drain = self.nmos.pad("TB").x
+        drain = self.nmos.pad("TB", 1).x
         gate = self.nmos.gate("MNB").x
         # Cross-coupling: each drain on Metal3 to the other side's gate contact. The two routes
         # are each other's image turned by 180 degrees about the contact row.
@@ -844,7 +929,9 @@ def place(rules):
         arrays[name] = LegArray(rules, groups, coarse_width, coarse_length, coarse_band,
                                 start=legs_start)
     half_site = site / 2
-    reach = fine_array.end + rules.get("Gat.b") + arrays["A"].end
+    # The fine legs' last pin may take a Metal1 track between the two arrays.
+    reach = (fine_array.end + rules.get("Gat.b") + rules.get("M1.a") + rules.get("M1.b")
+             + arrays["A"].end)
     axis = int(reach / half_site + 1 - TOLERANCE) * half_site
     inverters = TrimInverters(rules, core_sizes(sizes),
                               snap_up(axis + arrays["B"].end + nwell_space))
@@ -992,8 +1079,9 @@ class Element:
 
 class Row:
     """Pads and gates along dx from start at one gap from pad to gate, NMOS rows standing on
-    bottom and PMOS rows hanging from top. items name pads (nets), gates (devices of sizes) and
-    contactless pads as (net, False); sizes gives each device's finger and length."""
+    bottom and PMOS rows hanging from top. items name pads (nets), gates (devices of sizes),
+    contactless pads as (net, False) and wider pads as (net, contacts, width); sizes gives each
+    device's finger and length."""
 
     def __init__(self, rules, items, sizes, start, bottom=None, top=None):
         self.rules = rules
@@ -1001,12 +1089,14 @@ class Row:
         gap = rules.get("Gat.d")
         elements = []
         for item in items:
-            name, contacts = item if isinstance(item, tuple) else (item, True)
+            name, contacts, width = item, True, pad
+            if isinstance(item, tuple):
+                name, contacts, width = item if len(item) == 3 else (*item, pad)
             if name in sizes:
                 finger, length = sizes[name]
                 elements.append(Element(name, True, 0.0, length, finger))
             else:
-                elements.append(Element(name, False, 0.0, pad, pad, contacts))
+                elements.append(Element(name, False, 0.0, width, pad, contacts))
         edge = start
         for index, element in enumerate(elements):
             if index:
