@@ -139,7 +139,7 @@ destroy
 * The equalizer opens when its NMOS gate CLKN falls through half the supply, after the clock's
 * own midpoint; its PMOS is off by then. A charge injected earlier is partly shorted away, so the
 * pulse starts there.
-tran 0.1p 200p
+tran 5p 200p
 meas tran opens when v(xdut.clkn)={half} fall=1
 echo "opens $&opens"
 let pulsetop = opens + 0.5p

@@ -8,7 +8,6 @@ interpolates the turning point at the latest time at which both are linear; the 
 pair FINAL either side of its estimate that decides both ways. The figure is the difference between
 the two balances over the kT/C noise sigma.
 """
-import math
 import os
 import re
 import subprocess
@@ -16,7 +15,9 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-BOLTZMANN = 1.380649e-23
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from trng import BenchError, kt_over_c, number, read_capacitance, run  # noqa: E402
+
 # The block's first trial code: coarse 32 (the successive approximation's first bit) and fine 23
 CODE = (32, 23)
 COARSE_BITS = 6
@@ -38,20 +39,6 @@ FINAL = 25e-6
 ROUNDS = 8
 
 Run = namedtuple("Run", "difference start grid")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"unreadable number {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"number {text!r} is not finite")
-    return value
 
 
 def trim_levels(vdd, code=CODE):
@@ -124,28 +111,6 @@ def runs_deck(header, netlist, vdd, process, ceff, history, differences, reset=R
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def simulate(text, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=3000)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(log)
-    if done.returncode != 0 or re.search(r"^Error|error:|out of interval", log, re.M):
-        raise BenchError(f"ngspice failed in {folder / name}.sp, see {name}.out")
-    return log
-
-
-def read_capacitance(log):
-    found = re.findall(r"^capacitance (\S+)$", log, re.M)
-    if len(found) != 1:
-        raise BenchError("no capacitance line")
-    value = number(found[0])
-    if not 1e-15 < value < 1e-12:
-        raise BenchError(f"capacitance {value} F is out of any sensible range")
-    return value
-
-
 def read_runs(log, history, differences):
     """Each run's TA - TB before the rise and on the grid, checked for completeness."""
     starts = {int(index): number(value) for index, value in re.findall(r"^run (\d+) start (\S+)$", log, re.M)}
@@ -202,10 +167,6 @@ def balance(simulate_pair):
     raise BenchError(f"no turning point after {ROUNDS} rounds")
 
 
-def kt_over_c(temp, ceff):
-    return math.sqrt(2 * BOLTZMANN * (temp + 273.15) / ceff)
-
-
 def figures(ceff, temp, balances):
     noise = kt_over_c(temp, ceff)
     memory = balances["one"] - balances["zero"]
@@ -227,7 +188,7 @@ def main():
     if not 1 <= reset_ns <= 100:
         raise BenchError(f"a reset of {reset_ns:g} ns is outside 1 to 100 ns")
     reset = reset_ns * 1e-9
-    ceff = read_capacitance(simulate(capacitance_deck(header, netlist, vdd), folder, "capacitance"))
+    ceff = read_capacitance(run(capacitance_deck(header, netlist, vdd), folder, "capacitance"))
     balances = {}
     for history in HISTORIES:
         rounds = []
@@ -236,7 +197,7 @@ def main():
             name = f"{history}{len(rounds)}"
             rounds.append(name)
             text = runs_deck(header, netlist, vdd, process, ceff, history, differences, reset)
-            return read_runs(simulate(text, folder, name), history, differences)
+            return read_runs(run(text, folder, name), history, differences)
 
         try:
             balances[history] = balance(simulate_pair)

@@ -12,5 +12,6 @@ set_output_delay [expr {0.2 * $clock_period}] -clock clk [all_outputs]
 # block/timing.tcl sets the latches' real delays on the routed block.
 set_multicycle_path -setup 1 -from [get_pins sense_c*/CLK]
 
-# The random-bit latch must be reset for at least 10 ns (the random-bit study, Memory of the previous bit).
+# The random-bit latch must be reset for at least 10 ns after a settled decision (the random-bit
+# study, The drawn cell's reset).
 set_min_pulse_width -low 10.0 [get_pins trng/CLK]

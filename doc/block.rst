@@ -106,11 +106,12 @@ Random bits
 
 The random-bit latch's CLK is the inverted gated clock. With trng_run low it is parked high, where the
 cell draws nanowatts. With trng_run high it is low during clk's high phase, 12.5 ns of reset against
-the 10 ns that the latch needs, and rises at clk's falling edge, where the latch decides. The clock
+the 10 ns that the latch needs after a settled decision, and rises at clk's falling edge, where the
+latch decides. The clock
 gates' latches have no reset, so CLK is parked high from clk's first low phase after power-up.
 While the generator runs, trng_run is high at every other rising edge, so the latch decides in
 alternate cycles, one bit in 50 ns. A plain register reads the latch's Q at the rising edge 12.5 ns
-after each decision, against the 5.4 ns that one decision in a million needs at slow.
+after each decision, against the 5.15 ns that one decision in a million needs at slow.
 
 No switching that depends on the random bits may fall on the decision edge. Note that a kit flip-flop
 switches its master latch at clk's falling edge whenever its D differs from its Q, so a counter that
@@ -143,7 +144,7 @@ path from the sense latches' CLK, since the controller loads their Q one full cl
 and a least low time of 10 ns on the random-bit latch's CLK. The Liberty arcs of the two latches are
 taken at logic levels, and in use both take longer: a sense latch decides on the bit line's real level
 against VREF in up to 1.464 ns (pufsense, 200 mismatch samples at sf, 1.08 V, 125 C, the worst of all
-runs), and one random-bit decision in a million takes 5.36 ns at slow. The flow hands the SDC from step
+runs), and one random-bit decision in a million takes 5.15 ns at slow. The flow hands the SDC from step
 to step through write_sdc, which drops assigned delays, so block/timing.tcl sets these arcs to 1.464 ns
 and 5.4 ns at both corners on the routed block. It times the block with its extracted parasitics, one
 extraction for both the slow and the fast corner, and fails `make block` on a negative setup, hold or
@@ -157,7 +158,7 @@ block/config.mk sets the die and core on the site grid, ADDITIONAL_SITES = GsbSi
 fast corners. block/floorplan.tcl places the random-bit latch on the first pair of rows and the
 columns, each of eight bits and its sense latch, and the reference on the next two pairs, all on even
 rows with VSS at their bottom, with a gsb_tap2h beside each column. In those rows no gap between taps
-exceeds one column, 34.08 um, within the plan's 38.4 um. The random-bit latch, 128.16 um wide, ties its
+exceeds one column, 34.08 um, within the plan's 38.4 um. The random-bit latch, 130.56 um wide, ties its
 own wells (README, Random-bit latch) and stands between two taps. The placer places the logic around them. block/make_tracks.tcl
 sets the vertical layers at the site's 0.48 um, half a site in from the core's edge where the cells'
 Metal2 pins lie, and the horizontal layers at their technology pitch of 0.42 um. block/fastroute.tcl

@@ -431,13 +431,15 @@ the figures in the last column are from study/trng/results.
      - The latch remembers its previous decision. The review found the balance at slow moved by about
        3 mV after a 2 ns reset, depending on which side had won.
      - high
-     - The gating NANDs take CLK on the device next to their output, so their inner node stays at VSS
-       through the reset, and inverters separate them from the NOR SR latch, whose held bit loaded
-       them. What remains is the footers' settling, which the reset time must cover: CLK stays low for
-       at least 10 ns.
-     - study/trng memory.csv: the difference between the two histories falls from 2.1 mV after 2 ns to
-       0.095 mV (0.14 sigma) after 10 ns and 0.006 mV after 20 ns at slow. The block holds CLK low for
-       12.5 ns, and the Verilog bench's model of the latch fails a low time under 10 ns.
+     - The gating NANDs take CLK on the device next to their output, an NMOS on CLKN holds their inner
+       node at VSS through the reset, and inverters separate them from the NOR SR latch, whose held
+       bit loaded them. What remains is the footers' settling, which the reset time must cover: CLK
+       stays low for at least 10 ns after a settled decision and 12.5 ns after a decision of 2 ns.
+     - study/trng memory.csv: after a decision of 2 ns the difference between the two histories falls
+       at slow from 3.3 mV after 2 ns to 0.140 mV (0.22 sigma) after 10 ns and 0.064 mV (0.10 sigma)
+       after 12.5 ns. signoff/trngreset.toml: after a settled decision, at most 0.032 sigma after 10 ns
+       at every crossing. The block holds CLK low for 12.5 ns and high for 37.5 ns between decisions,
+       and the Verilog bench's model of the latch fails a low time under 10 ns.
    * - T-2
      - The pair draws current while CLK is low, the idle state: the review found 45 uA at typ and 100 uA
        at fast at an operating point, and study/trng supply.csv gives 34 uA on average over a 2 ns
@@ -470,11 +472,12 @@ the figures in the last column are from study/trng/results.
      - The charge is injected while the equalizer is still on. Injected at 130 ps instead of 60 ps it
        gives a fine step 8% larger.
      - medium
-     - None. A charge injected before the equalizer opens is partly shared away, and one injected
-       later meets a pair that has begun to regenerate, so any time gives a step at least as large as
-       the one a difference frozen at the opening would need. The time that gives the smallest step,
-       near the clock's midpoint, is the closest to the noise it is compared with.
-     - The review's runs (not kept in the project).
+     - The bench injects the charge as the equalizer opens, when its NMOS gate CLKN falls through
+       half the supply. A charge injected before is partly shared away, and one injected later meets a
+       pair that has begun to regenerate, so any time gives a step at least as large as the one a
+       difference frozen at the opening would need.
+     - benches/trng.sp. The random-bit study (The bench) gives the steps of both cells injected at the
+       clock's midpoint and at the opening.
    * - T-6
      - trng_cover runs only at typ, and the trim's reach is least at slow.
      - medium
@@ -511,6 +514,11 @@ the figures in the last column are from study/trng/results.
      - low
      - All results were made again with the final sizes, and the offsets stage writes the file.
      - study/trng/Makefile.
+   * - T-11
+     - The latch kept its decision through the 12.5 ns reset at ss, 1.08 V, -40 C.
+     - high
+     - The equalizer's NMOS is 4 um, and a CLKN device clears each NAND's inner node.
+     - signoff/trngreset.toml at every crossing, tests/test_trng_reset.py.
 
 Review of the drawn random-bit latch
 -----------------------------------
@@ -519,7 +527,7 @@ The trim's 253 legs do not fit the template as drawn for the other cells, so the
 departs from it, and a reviewer read the proposed floorplan before it was built. Table 6 holds the
 findings. The departures are these. The legs stand vertical in regions without NWell, and their
 channels pass under the middle rail. The cell ties its own wells under its rails, since no tap beside a
-128 um cell could meet LU.a and LU.b in its middle, and it ends in a tie column like gsb_tap2h at both
+cell over 128 um wide could meet LU.a and LU.b in its middle, and it ends in a tie column like gsb_tap2h at both
 sides. Six trim lines cross the core on Metal3. The plan's template (every other cell tapless, no
 Activ under the rails, pins on Metal1 or Metal2) does not yet say so.
 
@@ -574,7 +582,7 @@ Activ under the rails, pins on Metal1 or Metal2) does not yet say so.
      - Every tie strip has a contact on every routing track.
      - signoff's drc on gsb_trng_1.
    * - D-6
-     - The cell departs from the plan's template, and at 128 um it is wider than the block's tap
+     - The cell departs from the plan's template, and at 130.56 um it is wider than the block's tap
        pitch.
      - low
      - The departures are written above and in the README; the block's floorplan must place the cell

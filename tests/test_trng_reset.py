@@ -148,16 +148,6 @@ def test_log_with_an_extra_run_fails():
         bench.read_runs(log_of(runs), "one", [-2e-3, 2e-3])
 
 
-@pytest.mark.parametrize("value, good", [("1.0E-12", False), ("9.99E-13", True), ("1.0E-15", False),
-                                         ("1.01E-15", True), ("x", False)])
-def test_capacitance_limits(value, good):
-    if good:
-        assert bench.read_capacitance(f"capacitance {value}\n") == float(value)
-    else:
-        with pytest.raises(bench.BenchError):
-            bench.read_capacitance(f"capacitance {value}\n")
-
-
 # Decks
 @pytest.mark.parametrize("history, ta, tb", [("one", "1.08", "0"), ("zero", "0", "1.08")])
 def test_deck_starts_from_the_held_decision_and_holds_clk_low_for_the_reset(history, ta, tb):

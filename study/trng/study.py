@@ -716,7 +716,7 @@ def offsets(workers):
 STAGES["offsets"] = offsets
 
 
-MEMORY_RESETS = (2e-9, 5e-9, 10e-9, 20e-9)
+MEMORY_RESETS = (2e-9, 5e-9, 10e-9, 12.5e-9, 20e-9)
 MEMORY_EVALUATE = 2e-9
 MEMORY_FORCE = 0.1
 MEMORY_FORCE_AT = EDGE + RISE + 40e-12
@@ -760,7 +760,6 @@ def memory(workers):
     plan = {(corner, history, reset): memory_job(corner, history, reset)
             for corner in CORNERS for history in ("ta", "tb") for reset in MEMORY_RESETS}
     logs = run_all(list(plan.values()), workers)
-    noise_rows = {row["corner"]: float(row["noise_sigma_mV"]) for row in read_results("noise.csv")}
     rows = []
     for corner in CORNERS:
         for reset in MEMORY_RESETS:
@@ -772,11 +771,13 @@ def memory(workers):
                     raise StudyError(f"{corner}: the first decision was not forced toward {history}")
                 ceff = bench.read_capacitance(log)
                 found[history] = bench.read_balances(log, ceff, ["second"], -bench.SPAN, bench.SPAN)["second"]
+            noise = kt_over_c(corner, ceff) * 1e3
             shift = (found["ta"] - found["tb"]) * 1e3
             rows.append([corner, f"{reset * 1e9:g}", f"{found['ta'] * 1e3:.3f}", f"{found['tb'] * 1e3:.3f}",
-                         f"{shift:.3f}", f"{shift / noise_rows[corner]:.3f}"])
+                         f"{shift:.3f}", f"{shift / noise:.3f}"])
     write_csv("memory.csv", "balance at the centre code after a decision toward TA and toward TB, "
-              f"{MEMORY_EVALUATE * 1e9:g} ns of evaluation, nominal devices",
+              f"{MEMORY_EVALUATE * 1e9:g} ns of evaluation, nominal devices; the noise sigma from the run's own "
+              "node capacitance",
               [["corner", "reset_ns", "after_ta_mV", "after_tb_mV", "difference_mV", "difference_over_noise"]]
               + rows)
 
@@ -787,12 +788,27 @@ STAGES["memory"] = memory
 RESOLUTION_STARTS = (1e-3, 3e-3, 1e-2, 3e-2)
 
 
-def resolution_job(name, corner, netlist):
+def opening_control(vdd):
+    """Moves the injection to the equalizer's opening, when CLKN falls through half the supply, as
+    the trng bench does."""
+    peak = 1 / (PULSE * 0.75)
+    return (f"tran 0.1p {EDGE + RISE + 300e-12}\n"
+            f"meas tran opens when v(xdut.clkn)={vdd / 2} fall=1\n"
+            'echo "opening $&opens"\n'
+            f"let pulsetop = opens + {PULSE / 4}\nlet pulsefall = opens + {PULSE * 3 / 4}\n"
+            f"let pulseend = opens + {PULSE}\n"
+            f"alter @VSHAPE[pwl] = [ 0 0 $&opens 0 $&pulsetop {peak} $&pulsefall {peak} $&pulseend 0 ]\n"
+            "destroy\n")
+
+
+def resolution_job(name, corner, netlist, at_opening=False):
     """The node capacitance, then the time from the clock's midpoint until TA - TB reaches VDD / 2
-    for each start, at the centre code."""
+    for each start, at the centre code; at_opening injects the start as the equalizer opens."""
     process, vdd, temp = CORNERS[corner]
     head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
     lines = [bench.capacitance_control(vdd), bench.set_code(*bench.CENTRE, vdd)]
+    if at_opening:
+        lines.append(opening_control(vdd))
     # Starts well above the latch's own balance, whose sign and size below 0.2 mV the time step
     # moves; the fit takes the slope and the distribution follows from it.
     for volts in RESOLUTION_STARTS:
@@ -938,7 +954,8 @@ def drawn(workers):
                                                                     ("schematic", "centre", False)]
     jobs = [clocked_job(f"clocked_{netlist}_{label}{'_alternate' if alternate else ''}", netlists[netlist],
                         DRAWN_CODES[label], alternate) for netlist, label, alternate in clocked]
-    jobs += [resolution_job(f"resolution_{corner}", corner, netlists["drawn"]) for corner in CORNERS]
+    jobs += [resolution_job(f"resolution_{corner}", corner, netlists["drawn"], at_opening=True)
+             for corner in CORNERS]
     jobs += [supply_energy_job(f"estimate_{netlist}", netlists[netlist]) for netlist in ("drawn", "schematic")]
     logs = run_all(jobs, workers)
 

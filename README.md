@@ -45,10 +45,10 @@ signoff/pending lists unmet items, and it lists every cell, row and fault of the
 | gsb_pufsa_1 | sense latch: a StrongARM stage with a PMOS input pair, a NOR SR latch holding Q while CLK is low, and the column's bit-line load on its own pin LOAD | BL BLB CLK LOAD Q VDD VSS | 7.20 x 7.56 | 54.43 |
 | gsb_refgen_1 | read reference: three copies of the bit's pull-up path, whose transfer gates RE_N drives, against a load NMOS 1.5 times the bit line's load for each, with a reservoir PMOS capacitor on VREF | RE_N VREF VDD VSS | 12.00 x 7.56 | 90.72 |
 | gsb_tap2h | n-tap to VDD under the middle rail, substrate taps to VSS under both outer rails | VDD VSS | 0.96 x 7.56 | 7.26 |
-| gsb_trng_1 | random-bit latch: a cross-coupled pair equalized while CLK is low and released to decide on thermal noise when it rises, a NOR SR latch holding Q, and its whole trim of 6 coarse and 7 fine strength bits | CLK TRIM[12:0] Q VDD VSS | 128.16 x 7.56 | 968.89 |
+| gsb_trng_1 | random-bit latch: a cross-coupled pair equalized while CLK is low and released to decide on thermal noise when it rises, a NOR SR latch holding Q, and its whole trim of 6 coarse and 7 fine strength bits | CLK TRIM[12:0] Q VDD VSS | 130.56 x 7.56 | 987.03 |
 
 For comparison, the kit's sg13g2_dfrbpq_1 takes 48.99 um2, so one bit with its share of a tap every
-38.4 um, 26.0 um2, is just over half a flip-flop, and the random-bit latch with its trim nearly twenty. The areas are
+38.4 um, 26.0 um2, is just over half a flip-flop, and the random-bit latch with its trim about twenty. The areas are
 signoff's figures from the CI runs recorded below.
 
 gsb_pufcell_1 holds one finger of each device in each half, so each device straddles the middle rail.
@@ -171,68 +171,86 @@ spread sets (28.3 mV with the reference of one unit). A stored 0 leaves its bit 
 gsb_trng_1 draws the circuit that the random-bit study settled (study/trng/README.md), the hand-written
 cells/gsb_trng_1/gsb_trng_1.cdl: a cross-coupled pair whose nodes are shorted at the trip point while
 CLK is low and decide on thermal noise when it rises, gating NANDs and inverters into a NOR SR latch,
-and the whole trim. Six coarse bits TRIM[5:0] move legs of 0.15/5.0 um between the two sides' weak
-footers, and seven fine bits TRIM[12:6] add legs of 0.15/4.2 um to side A's strong footer. Q is high
-when TA won, and holds while CLK is low.
+and the whole trim. The equalizer's NMOS is 4 um and its PMOS 2 um, and an NMOS of 0.15/0.5 um on
+CLKN holds each NAND's inner node at VSS while CLK is low, so that the reset clears the previous
+decision with slow transistors at 1.08 V and -40 C, where the equalizer's devices sit near their
+threshold (below). Six coarse bits TRIM[5:0] move legs of 0.15/5.0 um between the two sides'
+weak footers, and seven fine bits TRIM[12:6] add legs of 0.15/4.2 um to side A's strong footer. Q is
+high when TA won, and holds while CLK is low.
 
 The 253 legs, each its own device, set the cell's size. From left to right the cell holds a tie column,
 the fine legs, the coarse legs of side A, the core, the coarse legs of side B, the six trim inverters
 and a tie column. The legs stand vertical in regions without NWell, with their channels under the
 middle rail. The core and the inverters hold their NMOS under the middle rail and their PMOS over it,
-in NWell islands. No tap beside a cell this wide could reach its middle within LU.a and LU.b, so the
-cell ties its own wells: substrate ties run under both VSS rails along its whole width, each NWell
-island has an n-tie, and both ends are tie columns like gsb_tap2h. The edges are the template's, and
+in NWell islands. The equalizer's NMOS lies on the axis as three fingers of 1, 2 and 1 um, and each
+discharge device stands on its NAND's inner pad turned by 90 degrees. No tap beside a cell this wide
+could reach its middle within LU.a and LU.b, so the cell ties its own wells: substrate ties run under
+both VSS rails along its whole width, each NWell island has an n-tie, and both ends are tie columns
+like gsb_tap2h. The edges are the template's, and
 signoff's abutment check passes the cell beside the kit's cells and ours in every flip. These
 departures from the plan's template are written in the design review table, Table 6.
 
 The coarse legs of both sides and the core between them are drawn once for side A and mirrored for
-side B. On the cell built at afc195d, `gusset-bits symmetry --cell gsb_trng_1` finds their device
+side B. On the cell built at d9f2a4e, `gusset-bits symmetry --cell gsb_trng_1` finds their device
 layers mirror images about the core's axis, and the extracted wiring of TA and TB, GA and GB, and DA
-and DB equal within 0.11%. The six
-TRIM lines cross the core on Metal3, in pairs at equal distances above and below the cross-coupling
+and DB equal within 0.15%. The six TRIM lines cross the core on Metal3, in pairs at equal distances above and below the cross-coupling
 of TA and TB, and CLK has a pin shape on each side of the axis, so that both nodes see the same
 wiring. TRIM[12:6] have their Metal2 pins beside the fine legs' gate contacts, TRIM[5:0] beside the
 coarse legs of side A, CLK on both sides of the core's axis and Q on side B of the core.
 
 | at typ, 97 ps input slew, 23.4 fF | gsb_trng_1 | sg13g2_dfrbpq_1 |
 | --- | --- | --- |
-| area (um2) | 968.89 | 48.99 |
-| CLK to Q with the trim at an end, Q rising / falling (ns) | 0.859 / 1.101 | 0.260 / 0.247 |
-| CLK capacitance (fF) | 11.1 | 2.77 |
-| TRIM capacitance, coarse TRIM[0] to TRIM[5] / fine TRIM[6] to TRIM[12] (fF) | 31 to 287 / 8 to 450 | |
-| static power with CLK low / high (the Liberty's states) | 34.6 uW / 49 to 52 nW | 511 pW |
+| area (um2) | 987.03 | 48.99 |
+| CLK to Q with the trim at an end, Q rising / falling (ns) | 0.927 / 1.195 | 0.260 / 0.247 |
+| CLK capacitance (fF) | 11.7 | 2.77 |
+| TRIM capacitance, coarse TRIM[0] to TRIM[5] / fine TRIM[6] to TRIM[12] (fF) | 31 to 289 / 8 to 448 | |
+| static power with CLK low / high (the Liberty's states) | 34.5 uW / 49 to 53 nW | 511 pW |
 
 Both columns come from the typical Liberty files. The CLK to Q arc is measured with TRIM all 0 (Q
 rises) or all 1 (Q falls), where the trim alone decides; near balance, in use, a decision takes the
 resolution time below in addition (doc/characterise.rst).
 
 Signoff's trng bench runs on the extracted cell at every corner and over 200 mismatch samples at typ.
-Its figures, from the CI runs of afc195d recorded below, stand beside the bench on the schematic
-before the cell was drawn (study/trng/README.md, The bench):
+It injects its charge as the equalizer opens, when CLKN falls through half the supply (study/trng/README.md,
+The bench). Its figures, from `signoff sim signoff/gusset.toml trng` on the cell of d9f2a4e, stand beside
+the same bench on the schematic (`--schematic`):
 
 | figure | typ | slow | fast |
 | --- | --- | --- | --- |
-| node capacitance, drawn / schematic (fF) | 28.55 / 26.18 | 28.23 / 25.36 | 27.60 / 26.16 |
-| kT/C noise sigma, drawn (mV) | 0.537 | 0.624 | 0.483 |
-| balance at the centre code, nominal devices (mV) | -0.109 | -0.005 | -0.089 |
-| largest fine step over the noise sigma, drawn / schematic (at most 0.5) | 0.177 / 0.182 | 0.092 / 0.094 | 0.433 / 0.449 |
-| least cover over 200 samples, drawn / schematic (at least 1) | 1.80 / 1.59 | | |
-| one decision in a million (ns), drawn / schematic | 3.23 / 3.23 | 5.36 / 5.04 | 2.04 / 2.22 |
+| node capacitance, drawn / schematic (fF) | 30.64 / 28.30 | 30.31 / 27.48 | 29.70 / 28.29 |
+| kT/C noise sigma, drawn (mV) | 0.518 | 0.602 | 0.466 |
+| balance at the centre code, nominal devices (mV) | 0.719 | 0.602 | 1.066 |
+| largest fine step over the noise sigma, drawn / schematic (at most 0.5) | 0.148 / 0.136 | 0.082 / 0.075 | 0.346 / 0.310 |
+| least cover over 200 samples, drawn / schematic (at least 1) | 1.62 / 1.38 | | |
+| one decision in a million, drawn (ns) | 2.97 | 5.15 | 1.79 |
 
 The resolution times are from the study's drawn stage (`make -C study/trng drawn`). So is the energy:
-clocked 10 ns low and 5 ns high, 66.7 Mbit/s, the drawn cell takes 0.436 pJ a bit at typ when Q keeps
-its value and 0.466 pJ when it changes, 29 to 31 uW, of which 0.36 pJ is the low phase. The study
-predicted 0.46 pJ and 31 uW from a 2 ns reset scaled linearly, which its clocked rerun on the schematic
-puts at 0.42 pJ; a second calculation from the held currents agrees with the drawn cell's clocked
-figure within 4%.
+clocked 10 ns low and 5 ns high, 66.7 Mbit/s, the drawn cell takes 0.451 pJ a bit at typ when Q keeps
+its value and 0.485 pJ when it changes, 30 to 32 uW, of which 0.37 pJ is the low phase. The study's
+estimate from a 2 ns reset scaled linearly is 25% higher; a second calculation from the held currents
+agrees with the drawn cell's clocked figure within 1%.
 
-The controller must hold CLK low for at least 10 ns, since the latch remembers its previous decision
-for a few nanoseconds, and high for at least 5.4 ns at slow, for one decision in a million. It must
-park CLK high between bits, since the cell draws 28.8 uA at typ while CLK is low (the typical Liberty).
-After a change of the code it must wait for the coarse legs' gates to settle: the characteriser's
-capacitance runs find TRIM[5] still drawing charge some nanoseconds after its edge, and take its
-charge over 4.2 ns at typ for that reason (doc/characterise.rst). The readout block's controller does
-all of this (doc/block.rst).
+The reset must clear the previous decision wherever the chip runs. benches/trng_reset.py starts the
+extracted cell from a held decision of each sign, holds CLK low and finds the balance at release as the
+trng bench does, and signoff/trngreset.toml runs it at every crossing of 1.08, 1.2 and 1.32 V with -40,
+25 and 125 C at tt, ss and ff, and at ss, 1.08 V, -30 C. Its row holds the difference between the two
+balances to 0.14 of the kT/C sigma, the reset that the random-bit study accepted, and
+tests/test_trng_reset.py runs it at ss, 1.08 V, -40 C and -30 C in CI. On the cell of d9f2a4e the
+largest difference after the block's 12.5 ns is 0.0062 of the sigma at the 28 points and 0.021 over 20
+mismatch samples at ss, 1.08 V, -40 C; after 10 ns it is 0.032, and after 5 ns 20 of the 28 points
+exceed 0.14 (study/trng/README.md, The drawn cell's reset).
+
+The controller must hold CLK low for at least 10 ns after a settled decision, as in the readout block,
+where CLK is high for 37.5 ns between decisions; after a decision of only 2 ns it must hold CLK low for
+12.5 ns (the random-bit study, Memory of the previous bit). It must hold CLK high for at least 5.2 ns
+at slow, for one decision in a million, and park CLK high between bits, since the cell draws 28.8 uA
+at typ while CLK is low (the typical Liberty). After a change of the code it must wait for the coarse
+legs' gates to settle: the characteriser's capacitance runs find TRIM[5] still drawing charge some
+nanoseconds after its edge, and take its charge over 4.2 ns at typ for that reason
+(doc/characterise.rst). The readout block's controller does all of this (doc/block.rst).
+
+The trim does not cover every mismatch sample's offset with slow transistors at 1.08 V and -40 C, a
+point outside the specification's three corners (signoff/pending, review:trng_cold_cover).
 
 ## Readout block
 
@@ -331,14 +349,16 @@ fifth is the change itself (235 s against 181 s in runs of one netlist on two fr
 the other run's load.
 
 Cost of the benches on this machine with one core a run, ngspice alone on a deck as signoff wrote it,
-the least of three runs unless the row says otherwise (trng from the run of afc195d):
+the least of three runs unless the row says otherwise (trng and trngreset on the cell of d9f2a4e, one
+run a corner):
 
 | bench | runs in CI | cost a run |
 | --- | --- | --- |
 | pufread | every corner, and 200 mismatch samples at typ | 2.5 to 3.0 s a sample: the least of each of three series of three to six runs was 2.46, 2.61 and 2.99 s |
 | pufsense | every corner | 7.2 s at typ, 7.7 s at slow, 6.3 s at fast |
 | refgen | none; `signoff sim` only | 2.4 s at slow, in one run |
-| trng, on the extracted gsb_trng_1 | every corner, and 200 mismatch samples at typ | 19.5 s at typ, 56.1 s at slow, 21.9 s at fast; 5.1 to 7.1 s a sample in three runs of one sample |
+| trng, on the extracted gsb_trng_1 | every corner, and 200 mismatch samples at typ | 17.6 s at typ, 30.0 s at slow, 18.8 s at fast; 4.9 to 6.4 s a sample in three runs of one sample |
+| trngreset, on the extracted gsb_trng_1 | ss, 1.08 V at -40 C and -30 C (tests/test_trng_reset.py) | 33.1 s and 32.7 s, each `signoff sim` of one corner on one core, five ngspice runs |
 
 A pufread sample costs over the plan's cap of 2.0 s. The bench simulates 341 extracted devices (16 bits
 of 12 fingers, four latches and the three-unit reference), and expanding and parsing the kit's mismatch

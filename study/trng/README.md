@@ -154,20 +154,26 @@ the loop never needs a carry. The latch with its footers has a smaller offset th
 ### Memory of the previous bit
 
 A decision leaves charge on the footers, which settle in nanoseconds, so the next balance depends on
-which side won. Two changes made the rest of the dependence decay: the gating NANDs take CLK on the
-device next to their output, so that their inner node stays at VSS in reset, and inverters keep the
-NOR latch's held bit off the NAND outputs, which couple back into TA and TB. memory.csv gives the
-balance at the centre code after a decision of each sign (nominal devices, 2 ns of evaluation):
+which side won. Three changes made the rest of the dependence decay. The gating NANDs take CLK on the
+device next to their output, an NMOS of 0.15/0.5 um on CLKN holds each NAND's inner node at VSS while
+CLK is low, and inverters keep the NOR latch's held bit off the NAND outputs, which couple back into
+TA and TB. Without the CLKN device the inner node of the side that lost keeps about 0.3 V through the
+reset with slow transistors at -40 C, where MGA2's gate at the 0.5 V mid-level barely conducts, and
+its charge reaches TA and TB at release. memory.csv gives the balance at the centre code after a
+decision of each sign (nominal devices, 2 ns of evaluation, the noise sigma from each run's own node):
 
 | reset (ns) | typ difference (mV, sigmas) | slow | fast |
 | --- | --- | --- | --- |
-| 2 | 0.833, 1.49 | 2.142, 3.26 | 0.534, 1.08 |
-| 5 | 0.186, 0.33 | 0.479, 0.73 | 0.070, 0.14 |
-| 10 | 0.018, 0.03 | 0.095, 0.14 | 0.003, 0.01 |
-| 20 | 0.000, 0.00 | 0.006, 0.01 | 0.000, 0.00 |
+| 2 | 1.730, 3.21 | 3.253, 5.14 | 1.605, 3.37 |
+| 5 | 0.375, 0.70 | 0.702, 1.11 | 0.217, 0.45 |
+| 10 | 0.037, 0.07 | 0.140, 0.22 | 0.009, 0.02 |
+| 12.5 | 0.012, 0.02 | 0.064, 0.10 | 0.006, 0.01 |
+| 20 | 0.000, 0.00 | 0.006, 0.01 | 0.006, 0.01 |
 
-CLK must therefore stay low for at least 10 ns. The balance after a TA win is the lower one, so a short
-reset makes successive bits alternate.
+After a decision of 2 ns, CLK must therefore stay low for 12.5 ns at slow to bring the difference
+under 0.14 of the noise sigma. The balance after a TA win is the lower one, so a short reset makes
+successive bits alternate. In the readout block CLK is high for 37.5 ns between decisions, and after
+such a settled decision 10 ns suffice (The drawn cell's reset, below).
 
 ### Resolution time
 
@@ -243,6 +249,24 @@ steps, and prints step_over_noise, the largest step over sqrt(2kT/C). A mismatch
 only, since trng_step is judged at the corners. The injection reaches TA and TB by their names inside
 the cell (xdut.ta, xdut.tb).
 
+The charge goes in as the equalizer opens, when its NMOS gate CLKN falls through half the supply; the
+deck finds that time in a short run of its own, and prints it as opens_ps. A charge injected while the
+equalizer still conducts is partly shared away, so a balance found then is larger than the difference
+that the noise meets when the latch is released (the design review table, T-5). The bench first
+injected at the clock's midpoint, 22 to 90 ps before the opening. The wider equalizer opens later, and
+at the midpoint its steps grew by half. `signoff sim signoff/gusset.toml trng --schematic --samples 0`
+gives, on both CDLs and with both decks:
+
+| CDL | injected at | opening after the clock's start (ps), typ / slow / fast | step over noise, typ / slow / fast |
+| --- | --- | --- | --- |
+| equalizer NMOS 2 um, no discharge devices | clock's midpoint (10 ps) | | 0.182 / 0.094 / 0.449 |
+| equalizer NMOS 2 um, no discharge devices | opening | 40.5 / 57.1 / 32.1 | 0.147 / 0.082 / 0.334 |
+| present | clock's midpoint (10 ps) | | 0.342 / 0.137 / none, the end search's first pair misses its turning point at 153 mV |
+| present | opening | 67.5 / 99.6 / 51.3 | 0.136 / 0.075 / 0.310 |
+
+On the first CDL at fast, injecting 10, 20 and 40 ps after the midpoint gave 0.300, 0.326 and 0.408,
+so the midpoint did not give the least step there either.
+
 Its searches interpolate instead of bisecting. Near a turning point TA - TB is linear in the injected
 charge until it nears 0.2 V, so each search reads TA - TB at 15 times of one transient. A first pair
 of runs 100 mV apart stops half way through the window and is read at the latest time at which both
@@ -251,8 +275,8 @@ the pair's gains. One run at that estimate and one just past it then give the ba
 through them at the window's end, and the two must decide opposite ways or the run fails. A sample
 takes 8 transients against 18 for the bisection, and a corner run 35 against 654.
 
-Before the cell was drawn, signoff ran the bench with bisection on the CDL
-(`signoff sim signoff/gusset.toml trng --schematic`):
+Before the cell was drawn, signoff ran the bench with bisection, and the charge at the clock's
+midpoint, on the CDL of the 2 um equalizer (`signoff sim signoff/gusset.toml trng --schematic`):
 
 | run | figure |
 | --- | --- |
@@ -281,49 +305,77 @@ not that of the clock's driver (drawn_energy.csv, 66.7 Mbit/s):
 
 | netlist | code (coarse, fine) | decisions | CLK low (fJ) | CLK high (fJ) | a bit (fJ) | power (uW) | held low (uA) | held high (nA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| drawn | 31, 0 | all TA | 362.0 | 74.2 | 436.3 | 29.1 | 29.45 | 51.4 |
-| drawn | 0, 0 | all TA | 347.8 | 62.6 | 410.5 | 27.4 | 28.79 | 74.3 |
-| drawn | 63, 127 | all TB | 364.6 | 49.1 | 413.7 | 27.6 | 29.15 | 3.1 |
-| drawn | 31, 0 | alternating | 361.9 | 103.7 | 465.6 | 31.0 | 29.45 | 50.5 |
-| schematic | 31, 0 | all TA | 355.4 | 64.0 | 419.4 | 28.0 | 29.45 | 46.0 |
+| drawn | 31, 0 | all TA | 368.8 | 81.9 | 450.8 | 30.1 | 29.45 | 52.5 |
+| drawn | 0, 0 | all TA | 354.6 | 72.0 | 426.6 | 28.4 | 28.77 | 75.9 |
+| drawn | 63, 127 | all TB | 371.3 | 58.9 | 430.2 | 28.7 | 29.13 | 3.7 |
+| drawn | 31, 0 | alternating | 368.7 | 116.6 | 485.3 | 32.4 | 29.45 | 51.6 |
+| schematic | 31, 0 | all TA | 360.9 | 72.0 | 432.9 | 28.9 | 29.45 | 47.0 |
 
-The six kept cycles of a run differ by at most 0.16 fJ, or 1.92 fJ when the decisions alternate. A bit
-of the drawn cell thus costs 0.44 pJ when Q keeps its value and 0.47 pJ when Q changes. A random
+The six kept cycles of a run differ by at most 0.17 fJ, or 6.26 fJ when the decisions alternate. A bit
+of the drawn cell thus costs 0.45 pJ when Q keeps its value and 0.49 pJ when Q changes. A random
 stream changes Q on half its bits and should lie between them, but was not run. Held high, the cell
-draws 3 to 74 nA depending on the code and the bit it holds, against about 29 uA held low. Note that
+draws 4 to 76 nA depending on the code and the bit it holds, against about 29 uA held low. Note that
 the held low current is 29.45 uA on both netlists, and that the 34 uA of the calibration loop's
-estimate above is the mean over the supply stage's 2 ns reset.
+estimate above is the mean over the supply stage's 2 ns reset on the CDL before the equalizer's NMOS
+was widened.
 
 That estimate was held to the clocked runs by rerunning the supply stage's deck on both netlists.
-Scaled linearly, as above, it lies 22% above the drawn cell's clocked figure and 11% above the
-schematic's, since the first nanoseconds of a reset draw more than the held current (37.9 uA over the
+Scaled linearly, as above, it lies 25% above the drawn cell's clocked figure and 15% above the
+schematic's, since the first nanoseconds of a reset draw more than the held current (40.8 uA over the
 2 ns on the drawn cell). A second calculation takes the 2 ns of each phase from the supply stage's run
-and the rest of each phase at the held currents, and agrees with the clocked runs within 4%:
+and the rest of each phase at the held currents, and agrees with the clocked runs within 1%:
 
 | netlist | clocked (fJ) | reset scaled (fJ) | over clocked | 2 ns, then held currents (fJ) | over clocked |
 | --- | --- | --- | --- | --- | --- |
-| drawn | 436.3 | 532.8 | 1.221 | 451.5 | 1.035 |
-| schematic | 419.4 | 464.5 | 1.107 | 418.7 | 0.998 |
+| drawn | 450.8 | 563.1 | 1.249 | 454.7 | 1.009 |
+| schematic | 432.9 | 499.1 | 1.153 | 432.3 | 0.999 |
 
-The resolution stage's method on the drawn cell at the centre code, with the sigma taken from the
-drawn node's own capacitance, gives these times against the schematic's (drawn_resolution.csv):
+The resolution stage's method on the drawn cell at the centre code, with the start injected as the
+equalizer opens (The bench) and the sigma taken from the drawn node's own capacitance, gives these
+times (drawn_resolution.csv). Its last columns hold the resolution stage's schematic figures, which
+were made on the CDL before the equalizer's NMOS was widened, with the start injected at the clock's
+midpoint, and are not compared here:
 
-| corner | node (fF), drawn / schematic | kT/C sigma (mV) | tau (ps) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) |
+| corner | node (fF) | kT/C sigma (mV) | tau (ps) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ | 28.55 / 26.18 | 0.537 / 0.561 | 153 / 156 | 2.17 / 2.15 | 3.23 / 3.23 | 4.29 / 4.30 |
-| slow | 28.23 / 25.36 | 0.624 / 0.658 | 259 / 244 | 3.57 / 3.35 | 5.36 / 5.04 | 7.14 / 6.72 |
-| fast | 27.60 / 26.16 | 0.483 / 0.496 | 95 / 106 | 1.38 / 1.48 | 2.04 / 2.22 | 2.69 / 2.95 |
+| typ | 30.64 | 0.518 | 136 | 2.03 | 2.97 | 3.91 |
+| slow | 30.31 | 0.602 | 241 | 3.49 | 5.15 | 6.81 |
+| fast | 29.70 | 0.466 | 79 | 1.24 | 1.79 | 2.33 |
 
-The wiring adds 1.4 to 2.9 fF to each node. At slow the drawn cell is slower and one decision in a
-million takes 5.36 ns, so a high time of 5 ns leaves about four in a million unresolved by the fit.
-Keeping one in a million at slow needs a high time of about 5.4 ns. The stage ran nominal devices
-only. It took 390 s and 458 s in two runs on two cores, most of it in the five clocked runs. The
-trim's steps, the cover and the memory of the drawn cell are not part of it.
+One decision in a million takes 5.15 ns at slow, so a high time of 5.2 ns keeps one in a million
+resolved by the fit. The stage ran nominal devices only. Before the change it took 390 s and 458 s in
+two runs on two cores, most of it in the five clocked runs, and it was not timed again. The trim's
+steps and the cover of the drawn cell are signoff's trng bench's (the project's README).
+
+### The drawn cell's reset
+
+benches/trng_reset.py starts the extracted cell from a held decision of each sign, set by .ic on TA
+and TB with CLK high, holds CLK low for the block's 12.5 ns and finds the balance at release by the
+bench's charge injection. signoff/trngreset.toml runs it at every crossing of 1.08, 1.2 and 1.32 V with
+-40, 25 and 125 C at tt, ss and ff, and at ss, 1.08 V, -30 C, and holds the difference between the two
+balances to 0.14 of the kT/C sigma, as the memory table above does. Its charge goes in at CLK's
+midpoint, while the equalizer's NMOS still conducts, which overstates both balances and their
+difference alike. Runs of `signoff sim signoff/trngreset.toml trngreset` on the cell of d9f2a4e:
+
+| CLK low | devices | points | largest difference over the noise sigma |
+| --- | --- | --- | --- |
+| 12.5 ns | nominal | 28 | 0.0062 at slow; 0.0038 at ss, 1.08 V, -40 C |
+| 12.5 ns | 20 mismatch samples at ss, 1.08 V, -40 C | 20 | 0.0205 |
+| 10 ns (`--at reset_ns=10`) | nominal | 28 | 0.032 at slow |
+| 5 ns (`--at reset_ns=5`) | nominal | 28 | 1.18 at ss, 1.08 V, -40 C; 20 of 28 over 0.14 |
+
+After a settled decision, as in the readout block, where CLK is high for 37.5 ns between decisions,
+10 ns of reset suffice at every crossing.
 
 ## What was not run
 
-- The memory stage was not run on the drawn cell, whose wiring adds capacitance to the footers.
-- The memory, resolution, supply and drawn stages use nominal devices only.
+- The trim, samples, offsets, resolution, supply and loop stages ran on the CDL before the
+  equalizer's NMOS was widened from 2 to 4 um and the NANDs' discharge devices were added, and were not
+  run again; their tables describe that CDL. The memory and drawn stages ran on the present one.
+- The study's stages inject their charge at the clock's midpoint; the trng bench and the drawn
+  stage's resolution runs inject it as the equalizer opens.
+- The memory, resolution, supply and drawn stages use nominal devices only. The drawn cell's reset
+  was run with 20 mismatch samples at one point only.
 - The noise that the pair adds while it regenerates is estimated with assumed sources (below the
   latch table); signoff's bench uses the kT/C sigma alone.
 - Ageing, supply noise from neighbours and temperature drift during tracking were not simulated.
