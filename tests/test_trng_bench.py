@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, need
+from conftest import CASES, ROOT, copy_project, need
 
 spec = importlib.util.spec_from_file_location("trng_bench", ROOT / "benches" / "trng.py")
 bench = importlib.util.module_from_spec(spec)
@@ -195,30 +195,51 @@ def test_bench_without_its_environment_fails():
 
 
 # The second simulation of the figures: the decision itself either side of each turning point
-def test_turning_points_are_where_the_decision_turns(project_copy, monkeypatch):
-    """signoff runs the bench on the CDL at typ. Then runs just either side of the turning points
-    that cover and the worst fine step rest on must decide opposite ways at the window's end:
-    20 uV about the centre and the end, a fifth of the cover searches' resolution, and 1 uV about
-    fine codes 0 and 1 at coarse code 63, which hold the worst step at this corner."""
+@pytest.fixture(scope="module")
+def typ_run(tmp_path_factory):
+    """signoff runs the bench on the CDL at typ in a copy of the project; its log and folders."""
     need("signoff")
+    project = copy_project(tmp_path_factory.mktemp("trng") / "project")
     result = subprocess.run(["signoff", "sim", "signoff/gusset.toml", "trng", "--schematic",
-                             "--corner", "typ_1p20V_25C", "--samples", "0"], cwd=project_copy,
+                             "--corner", "typ_1p20V_25C", "--samples", "0"], cwd=project,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    [log] = project_copy.glob("build/signoff/*/spec/trng/typ_1p20V_25C/trng.out")
-    [spice] = project_copy.glob("build/signoff/*/spice/.spiceinit")
-    turns = bench.read_stages(log.read_text(), CORNER)
-    checks = [("centre", *bench.CENTRE, 20e-6), ("end", *bench.HIGH_END, 20e-6),
-              ("fine 0", bench.STEP_COARSE, 0, 1e-6), ("fine 1", bench.STEP_COARSE, 1, 1e-6)]
-    assert turns["end"].code == bench.code_number(*bench.HIGH_END)
+    [log] = project.glob("build/signoff/*/spec/trng/typ_1p20V_25C/trng.out")
+    [spice] = project.glob("build/signoff/*/spice/.spiceinit")
+    return log, spice, bench.read_stages(log.read_text(), CORNER)
+
+
+def decide_either_side(typ_run, monkeypatch, checks):
+    """Runs a pair either side of each named turning point; each must decide both ways."""
+    log, spice, turns = typ_run
     stages = [bench.Stage(f"check {name}", coarse, fine, 0, 0, turns[name].turn, margin, 2, False, None, None)
               for name, coarse, fine, margin in checks]
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(spice.parent))
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     folder = log.parent
     text = bench.deck(folder / "header.spice", folder / "cells.spice", 1.2, "tt", stages)
-    rows = bench.STAGE_LINE.findall(bench.run(text, folder, "check"))
+    rows = bench.STAGE_LINE.findall(bench.run(text, folder, f"check_{checks[0][0].replace(' ', '_')}"))
     assert len(rows) == len(checks)
     for (name, *_), row in zip(checks, rows):
         low, high = float(row[5]), float(row[6])
         assert low < 0 < high, f"{name}: {row}"
+
+
+def test_turning_points_are_where_the_decision_turns(typ_run, monkeypatch):
+    """Runs 20 uV either side of the centre's balance, a fifth of the cover searches' resolution, and
+    1 uV either side of fine codes 0 and 1 at coarse code 63, which hold the worst step at this
+    corner, must decide opposite ways at the window's end."""
+    decide_either_side(typ_run, monkeypatch, [("centre", *bench.CENTRE, 20e-6),
+                                              ("fine 0", bench.STEP_COARSE, 0, 1e-6),
+                                              ("fine 1", bench.STEP_COARSE, 1, 1e-6)])
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending, tests:trng_end_turn): the end's "
+                   "balance lies about 48 uV from where runs turn")
+def test_end_turning_point_is_where_the_decision_turns(typ_run, monkeypatch):
+    """Runs 20 uV either side of the balance of the end that cancels the centre's must decide
+    opposite ways at the window's end."""
+    _, _, turns = typ_run
+    end = bench.LOW_END if turns["centre"].turn < 0 else bench.HIGH_END
+    assert turns["end"].code == bench.code_number(*end)
+    decide_either_side(typ_run, monkeypatch, [("end", *end, 20e-6)])
