@@ -262,27 +262,27 @@ ihp-sg13g2) with the cells' LEF, Liberty and GDS, places the array by script on 
 logic by the placer, routes it, times it with the latches' real delays and runs the Verilog bench on
 the routed netlist. signoff's routed check then runs the kit's DRC and LVS on its GDS.
 
-The figures are from the CI run of 3f008f5 on 2 cores (`taskset -c 0,1`, below), from the flow's
+The figures are from the CI run of faefc01 on 2 cores (`taskset -c 0,1`, below), from the flow's
 final report, build/block/timing.txt and signoff's report.
 
 | figure | value |
 | --- | --- |
 | die / core | 189.12 x 128.52 um / 150.72 x 90.72 um, 13,673 um2 |
-| cells in the core | 9,718 um2, a utilisation of 71.1% |
-| the 32 bits | 812.9 um2, 8.4% of the cells; 1,121 um2 (11.5%) with the four sense latches and the reference |
-| gsb_trng_1 | 968.9 um2, 10.0% |
-| the kit's cells (controller, shift register, calibration loop, clock tree) | 7,562 um2 |
-| clock | 25 ns, met at slow with 6.922 ns of setup slack (7.080 ns at fast); hold slack 0.316 ns at slow and 0.130 ns at fast |
+| cells in the core | 9,785 um2, a utilisation of 71.6% |
+| the 32 bits | 812.9 um2, 8.3% of the cells; 1,121 um2 (11.5%) with the four sense latches and the reference |
+| gsb_trng_1 | 987.0 um2, 10.1% |
+| the kit's cells (controller, shift register, calibration loop, clock tree) | 7,611 um2 |
+| clock | 25 ns, met at slow with 6.908 ns of setup slack (7.062 ns at fast); hold slack 0.327 ns at slow and 0.134 ns at fast |
 | antennas | the flow's check_antennas after detailed routing: 0 net and 0 pin violations |
-| signoff's routed check | the kit's DRC clean, LVS 5,285 devices matched, every drawn row cell used as drawn |
+| signoff's routed check | the kit's DRC clean, LVS 5,301 devices matched, every drawn row cell used as drawn |
 | Verilog bench on the routed netlist | passes at all three offsets; 0.5020, 0.4990 and 0.5029 of ones in 4,096 delivered bits |
 
 The worst setup path is the random-bit latch's read, half a clock from the decision at clk's falling
-edge, with the latch's arc set to 5.4 ns; the sense latches' paths, with 1.464 ns, keep 22.95 ns. Run
-without those two delays, block/timing.tcl gives 10.612 ns at slow, the same as the flow's own final
+edge, with the latch's arc set to 5.4 ns; the sense latches' paths, with 1.464 ns, keep 22.93 ns. Run
+without those two delays, block/timing.tcl gives 10.442 ns at slow, the same as the flow's own final
 report, a second calculation of that figure. For comparison, a readout register of 32 sg13g2_dfrbpq_1
 would take 1,568 um2, nearly twice the bits. The logic is large beside the array: 72 flip-flops, most of
-them in the calibration loop's counters, and a clock tree of 25 buffers and 9 inverters take
+them in the calibration loop's counters, and a clock tree of 32 buffers and 9 inverters take
 most of it.
 
 The flow's final report holds one max-fanout violation, the clock tree's root buffer driving 16 level
@@ -321,32 +321,32 @@ pairs TA and TB, GA and GB, and DA and DB.
 
 ## Measured
 
-The times below are from `bash .ci/run` on fresh clones with an empty HOME on this machine: commit
-3f008f5 held to 2 cores with `taskset -c 0,1` and run alone, and commit cb66721, whose flow lacked
-block/fastroute.tcl, held to 2 cores and to the other 6 cores side by side, so that each of those two
-runs slowed the other. All three ended SIGNOFF OPEN, with every unmet item on signoff/pending, 476
-tests passed and 1 expected failure (a listed miss), and the rules check passed on all 77 rows.
+The times below are from `bash .ci/run` on fresh clones with an empty HOME on this machine, each held
+to 2 cores with `taskset -c 0,1` and run alone: commit faefc01 and, before the random-bit latch's
+reset was mended and its reset bench added, commit 3f008f5. Both ended SIGNOFF OPEN, with every unmet
+item on signoff/pending, and the rules check passed on all 77 rows. In faefc01 513 tests passed, with
+2 expected failures (listed misses); in 3f008f5 476 passed, with 1.
 
-| step | 2 cores, alone (3f008f5) | 2 cores, beside (cb66721) | 6 cores, beside (cb66721) | plan's share on 2 cores |
-| --- | --- | --- | --- | --- |
-| set-up: .venv and the package | 18 s | 23 s | 21 s | 4 min for set-up, pytest and rules check |
-| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 463 s | 578 s | 222 s | 2 + 7 min |
-| `make block`: the flow, its timing, CDL and Verilog bench | 301 s | 471 s | 388 s | 6 min |
-| of which the flow's detailed routing | 200 s | 356 s | 292 s | |
-| `make test`: rules check, pytest, `signoff run` | 1349 s | 1220 s | 764 s | |
-| of which pytest (477 tests) | 252 s | 260 s | 279 s | |
-| of which signoff's logic and spec checks, which run together | 1038 s | 893 s | 429 s | 4 + 25 min |
-| of which signoff's routed check | 94 s | 121 s | 74 s | within 8 min for the drawn checks and the routed block |
-| of which signoff's faults check | 21 s | 19 s | 16 s | 2 min |
-| all of .ci/run | 2131 s | 2292 s | 1395 s | 60 min |
+| step | 2 cores, alone (faefc01) | 2 cores, alone (3f008f5) | plan's share on 2 cores |
+| --- | --- | --- | --- |
+| set-up: .venv and the package | 12 s | 18 s | 4 min for set-up, pytest and rules check |
+| `make lib`: build, LEF, `signoff extract`, characterisation of three corners | 360 s | 463 s | 2 + 7 min |
+| `make block`: the flow, its timing, CDL and Verilog bench | 287 s | 301 s | 6 min |
+| of which the flow's detailed routing | 216 s | 200 s | |
+| `make test`: rules check, pytest, `signoff run` | 999 s | 1349 s | |
+| of which pytest | 159 s | 252 s | |
+| of which signoff's logic and spec checks, which run together | 803 s | 1038 s | 4 + 25 min |
+| of which signoff's routed check | 97 s | 94 s | within 8 min for the drawn checks and the routed block |
+| of which signoff's faults check | 14 s | 21 s | 2 min |
+| all of .ci/run | 1658 s | 2131 s | 60 min |
 
-Run alone on 2 cores, every step keeps within its share. Beside another run, `make lib` and
-`make block` went over theirs, and signoff's checks took 145 s less in the run beside than in the run
-alone, so runs on this machine spread by a quarter or more. The detailed router takes two thirds of
+Every step keeps within its share. The two runs spread by up to a quarter on the same steps, as runs on
+this machine do: faefc01 does more work in pytest and in the trng bench than 3f008f5, and took less
+time in both. Beside another run, in earlier side-by-side runs of cb66721 on 2 and 6 cores, `make lib`
+and `make block` went over their shares (578 s and 471 s). The detailed router takes two thirds of
 the block's time: it starts from about 390 violations and needs five or six passes to clear them;
-block/fastroute.tcl shortened it from 356 s to 200 s on 2 cores between these runs, of which about a
-fifth is the change itself (235 s against 181 s in runs of one netlist on two free cores) and the rest
-the other run's load.
+block/fastroute.tcl, which holds back 30% of each routing layer in global routing, shortened it by
+about a fifth (235 s against 181 s in runs of one netlist on two free cores).
 
 Cost of the benches on this machine with one core a run, ngspice alone on a deck as signoff wrote it,
 the least of three runs unless the row says otherwise (trng and trngreset on the cell of d9f2a4e, one
@@ -364,8 +364,8 @@ A pufread sample costs over the plan's cap of 2.0 s. The bench simulates 341 ext
 of 12 fingers, four latches and the three-unit reference), and expanding and parsing the kit's mismatch
 models for them takes about 1.3 s of each run. A trng sample costs over its cap of 2.0 s too, since the
 extracted cell holds each of its 253 trim legs as its own device. Both stand on signoff/pending. The
-2-core run's report.json gives gsb_pufcell_1 6.03 fF of wiring capacitance (signoff's pex figure),
-gsb_pufsa_1 14.78 fF, gsb_refgen_1 12.83 fF and gsb_trng_1 226.2 fF.
+2-core run's report.json gives gsb_pufcell_1 6.47 fF of wiring capacitance (signoff's pex figure),
+gsb_pufsa_1 14.78 fF, gsb_refgen_1 12.83 fF and gsb_trng_1 233.5 fF.
 
 ## Documents
 
