@@ -20,14 +20,14 @@ set_propagated_clock [all_clocks]
 
 # Real delays the Liberty arcs leave out, at both corners. The sense latches decide on the bit
 # line's real level against VREF: 1.464 ns, the worst of pufsense's 200 mismatch samples at sf,
-# 1.08 V, 125 C. One decision of the random-bit latch in a million takes 5.15 ns at slow (the
-# random-bit study, The drawn cell).
+# 1.08 V, 125 C. Q of the random-bit latch rises 6.31 ns after CLK at slow for one decision in a
+# million (the random-bit study, The drawn cell).
 foreach corner {slow fast} {
   foreach column {0 1 2 3} {
     set_assigned_delay -cell -max -scene $corner -from [get_pins sense_c$column/CLK] \
       -to [get_pins sense_c$column/Q] 1.464
   }
-  set_assigned_delay -cell -max -scene $corner -from [get_pins trng/CLK] -to [get_pins trng/Q] 5.4
+  set_assigned_delay -cell -max -scene $corner -from [get_pins trng/CLK] -to [get_pins trng/Q] 6.4
 }
 
 set failures {}

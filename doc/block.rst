@@ -111,7 +111,8 @@ latch decides. The clock
 gates' latches have no reset, so CLK is parked high from clk's first low phase after power-up.
 While the generator runs, trng_run is high at every other rising edge, so the latch decides in
 alternate cycles, one bit in 50 ns. A plain register reads the latch's Q at the rising edge 12.5 ns
-after each decision, against the 5.15 ns that one decision in a million needs at slow.
+after each decision, against the 6.31 ns in which Q settles at slow for all but one decision in a
+million.
 
 No switching that depends on the random bits may fall on the decision edge. Note that a kit flip-flop
 switches its master latch at clk's falling edge whenever its D differs from its Q, so a counter that
@@ -144,12 +145,12 @@ path from the sense latches' CLK, since the controller loads their Q one full cl
 and a least low time of 10 ns on the random-bit latch's CLK. The Liberty arcs of the two latches are
 taken at logic levels, and in use both take longer: a sense latch decides on the bit line's real level
 against VREF in up to 1.464 ns (pufsense, 200 mismatch samples at sf, 1.08 V, 125 C, the worst of all
-runs), and one random-bit decision in a million takes 5.15 ns at slow. The flow hands the SDC from step
-to step through write_sdc, which drops assigned delays, so block/timing.tcl sets these arcs to 1.464 ns
-and 5.4 ns at both corners on the routed block. It times the block with its extracted parasitics, one
-extraction for both the slow and the fast corner, and fails `make block` on a negative setup, hold or
-pulse-width slack or a slew or capacitance violation. The clock's high phase must last at least 10 ns,
-the latch's reset, and its low phase at least the latch's 5.4 ns plus the logic that reads the bit.
+runs), and the random-bit latch's Q takes the resolution time given under Random bits. The flow hands
+the SDC from step to step through write_sdc, which drops assigned delays, so block/timing.tcl sets
+these arcs to 1.464 ns and 6.4 ns at both corners on the routed block. It times the block with its
+extracted parasitics, one extraction for both the slow and the fast corner, and fails `make block` on
+a negative setup, hold or pulse-width slack or a slew or capacitance violation. The clock's high phase must last at least 10 ns,
+the latch's reset, and its low phase at least the latch's 6.4 ns plus the logic that reads the bit.
 
 Floorplan and flow
 ------------------

@@ -497,11 +497,11 @@ the figures in the last column are from study/trng/results.
      - Q is undefined before the first clock, and a start under 10 uV takes longer than a 2 ns high time
        at slow.
      - medium
-     - The controller discards the first bit after power-up, and the high time covers the resolution
-       time for one decision in a million, 5.36 ns at slow on the drawn cell.
+     - The controller discards the first bit after power-up, and the high time covers the time in
+       which Q settles for all but one decision in a million, 6.31 ns at slow on the drawn cell.
      - study/trng drawn_resolution.csv, on the extracted cell. The block drops the first bit after
        trng_run rises and after each change of TRIM and reads a decision 12.5 ns after it;
-       block/timing.tcl times that path with 5.4 ns for the latch.
+       block/timing.tcl times that path with 6.4 ns for the latch.
    * - T-9
      - Unequal wiring of TA and TB, or of GA and GB, moves the balance, about 2 mV a femtofarad on the
        latch nodes.
@@ -519,6 +519,12 @@ the figures in the last column are from study/trng/results.
      - high
      - The equalizer's NMOS is 4 um, and a CLKN device clears each NAND's inner node.
      - signoff/trngreset.toml at every crossing, tests/test_trng_reset.py.
+   * - T-12
+     - Resolution times were documented 11 to 20% short, with starts taken from zero, not from the
+       turning point.
+     - low
+     - The resolution runs start from the turning point, and the documents give Q's time.
+     - study/trng resolution.csv and drawn_resolution.csv.
 
 Review of the drawn random-bit latch
 -----------------------------------

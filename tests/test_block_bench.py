@@ -171,7 +171,7 @@ def test_decision_2_ns_before_a_readout_edge_passes_and_1_ps_less_fails(project_
     # delayed decision at the next rising edge.
     edit(project_copy, RTL, TRNG, f"  wire #({delay}) trng_clk_late = trng_clk;\n"
          + TRNG.replace(".CLK(trng_clk)", ".CLK(trng_clk_late)"))
-    edit(project_copy, "block/bench/gsb_trng_1_model.v", "RESOLUTION = 5.4;", "RESOLUTION = 1.0;")
+    edit(project_copy, "block/bench/gsb_trng_1_model.v", "RESOLUTION = 6.4;", "RESOLUTION = 1.0;")
     expect(*bench(project_copy, tmp_path / "out"), reason)
 
 
@@ -257,8 +257,8 @@ def model(tmp_path, *arguments):
     ((), None),
     (("+low=10",), None),
     (("+low=9.999",), "CLK low for 9.999 ns"),
-    (("+high=5.4",), None),
-    (("+high=5.399",), "CLK high for 5.399 ns"),
+    (("+high=6.4",), None),
+    (("+high=6.399",), "CLK high for 6.399 ns"),
     (("+lead=10",), None),
     (("+lead=9.999",), "TRIM changed 9.999 ns"),
 ])

@@ -13,7 +13,7 @@ module gsb_trng_1 (CLK, TRIM, Q, VDD, VSS);
   `include "trng_table.vh"
 
   localparam realtime LOW_LEAST = 10.0;
-  localparam realtime HIGH_LEAST = 5.4;
+  localparam realtime HIGH_LEAST = 6.4;
   localparam realtime TRIM_LEAD = 10.0;
   // A decision this soon after a change of TRIM is taken as unknown, since the trim legs' gates
   // still draw charge.
@@ -22,7 +22,7 @@ module gsb_trng_1 (CLK, TRIM, Q, VDD, VSS);
   localparam realtime ROUNDING = 0.0005;
   // Q follows a rise by the high time that the drawn cell needs at slow for one unresolved
   // decision in a million.
-  localparam realtime RESOLUTION = 5.4;
+  localparam realtime RESOLUTION = 6.4;
 
   integer offset = 0;
   integer level;

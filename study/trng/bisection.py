@@ -58,12 +58,12 @@ def capacitance_control(vdd):
             'echo "capacitance $&ceff"\n')
 
 
-def search_control(label, code, vdd, steps, process, low, high, anchored=False):
+def search_control(label, code, vdd, steps, process, low, high, anchored=False, step=STEP, stop=None):
     """Bisection on the injected charge, from low to high volts of difference (2 q / C); the
-    decision is the sign of TA - TB at the end of the window. Without a code, the search runs
-    at the code that is set; anchored, the span is about the charge that the last search without
-    anchored found."""
-    stop = EDGE + WINDOW[process]
+    decision is the sign of TA - TB at the end of the window, or at stop. Without a code, the
+    search runs at the code that is set; anchored, the span is about the charge that the last
+    search without anchored found."""
+    stop = stop or EDGE + WINDOW[process]
     start = "anchor + " if anchored else ""
     keep = "" if anchored else "let anchor = (lo + hi) / 2\n"
     return ((set_code(*code, vdd) if code else "") + f"""\
@@ -72,7 +72,7 @@ let hi = {start}{high} * ceff / 2
 repeat {steps}
   let mid = (lo + hi) / 2
   alter VCHARGE dc = $&mid
-  tran {STEP} {stop}
+  tran {step} {stop}
   let vd = v(xdut.ta)[length(time) - 1] - v(xdut.tb)[length(time) - 1]
   if vd > 0
     let hi = mid

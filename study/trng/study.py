@@ -785,7 +785,11 @@ def memory(workers):
 STAGES["memory"] = memory
 
 
-RESOLUTION_STARTS = (1e-3, 3e-3, 1e-2, 3e-2)
+RESOLUTION_STARTS = (3e-5, 1e-4, 3e-4, 1e-3)
+# A start ten times below the fit's least, timed to check the fit's slope
+RESOLUTION_CHECK = 3e-6
+TURNING_SPAN = 5e-3
+TURNING_STEPS = 17
 
 
 def opening_control(vdd):
@@ -801,22 +805,26 @@ def opening_control(vdd):
             "destroy\n")
 
 
-def resolution_job(name, corner, netlist, at_opening=False):
-    """The node capacitance, then the time from the clock's midpoint until TA - TB reaches VDD / 2
-    for each start, at the centre code; at_opening injects the start as the equalizer opens."""
+def resolution_job(name, corner, netlist):
+    """The node capacitance and the centre code's turning point, then for each start above the
+    turning point the times from the clock's midpoint until TA - TB reaches VDD / 2 and until Q
+    rises through VDD / 2. Every start is injected as the equalizer opens."""
     process, vdd, temp = CORNERS[corner]
-    head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
-    lines = [bench.capacitance_control(vdd), bench.set_code(*bench.CENTRE, vdd)]
-    if at_opening:
-        lines.append(opening_control(vdd))
-    # Starts well above the latch's own balance, whose sign and size below 0.2 mV the time step
-    # moves; the fit takes the slope and the distribution follows from it.
-    for volts in RESOLUTION_STARTS:
-        lines += [f"let mid = {volts} * ceff / 2", "alter VCHARGE dc = $&mid",
-                  f"tran 2p {EDGE + 4 * bench.WINDOW[process]}", "let vd = abs(v(xdut.ta) - v(xdut.tb))",
+    stop = EDGE + 4 * bench.WINDOW[process]
+    # Q starts low, so that each win of TA raises it.
+    head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n.ic v(xdut.qn)={vdd} v(xdut.qi)=0\n"
+    # The turning point depends on the time step, so the search and the timed runs share the step
+    # and the stop.
+    lines = [bench.capacitance_control(vdd), bench.set_code(*bench.CENTRE, vdd), opening_control(vdd),
+             bench.search_control("turning", None, vdd, TURNING_STEPS, process, -TURNING_SPAN, TURNING_SPAN,
+                                  step="2p", stop=stop)]
+    for volts in RESOLUTION_STARTS + (RESOLUTION_CHECK,):
+        lines += [f"let mid = anchor + {volts} * ceff / 2", "alter VCHARGE dc = $&mid",
+                  f"tran 2p {stop}", "let vd = abs(v(xdut.ta) - v(xdut.tb))",
                   f"meas tran release when v(clk)={vdd / 2} rise=1",
+                  f"meas tran settled when v(q)={vdd / 2} rise=1",
                   f"meas tran resolved when vd={vdd / 2} rise=1",
-                  f'echo "regeneration {volts:g} $&release 0 $&resolved"']
+                  f'echo "regeneration {volts:g} $&release $&settled $&resolved"', "destroy"]
     return (name, bench.deck(head, netlist, vdd, "\n".join(lines) + "\n"))
 
 
@@ -831,24 +839,42 @@ def resolution_times(found, vdd, sigma):
     return tau, t0, [t0 + tau * math.log(scale / p) for p in RESOLUTION_SHARES]
 
 
+def resolution_row(corner, log):
+    """Node capacitance, kT/C sigma, balance, the fit and its quantiles for TA - TB, the time for
+    one decision in a million until Q rises, and the check start's time as simulated and as fitted."""
+    vdd, temp = CORNERS[corner][1:]
+    ceff = bench.read_capacitance(log)
+    sigma = bench.kt_over_c(temp, ceff)
+    balance = bench.read_balances(log, ceff, ["turning"], -TURNING_SPAN, TURNING_SPAN)["turning"]
+    found = echoed(log, "regeneration")
+    if set(found) != {f"{volts:g}" for volts in RESOLUTION_STARTS + (RESOLUTION_CHECK,)}:
+        raise StudyError(f"{corner}: the log times starts {sorted(found)}")
+    check_release, _, check_resolved = found.pop(f"{RESOLUTION_CHECK:g}")
+    tau, t0, times = resolution_times(found, vdd, sigma)
+    _, _, q_times = resolution_times({start: [release, 0, settled] for start, (release, settled, _)
+                                      in found.items()}, vdd, sigma)
+    return ([corner, f"{ceff * 1e15:.2f}", f"{sigma * 1e3:.3f}", f"{balance * 1e3:.3f}", f"{tau * 1e12:.1f}",
+             f"{t0 * 1e12:.1f}"] + [f"{t * 1e9:.2f}" for t in times]
+            + [f"{q_times[2] * 1e9:.2f}", f"{(check_resolved - check_release) * 1e9:.3f}",
+               f"{(t0 + tau * math.log(vdd / 2 / RESOLUTION_CHECK)) * 1e9:.3f}"])
+
+
+RESOLUTION_COLUMNS = ["corner", "node_fF", "noise_sigma_mV", "balance_mV", "tau_ps", "t0_ps", "median_ns",
+                      "p1e-3_ns", "p1e-6_ns", "p1e-9_ns", "q_p1e-6_ns", "start_3uV_ns",
+                      "fitted_3uV_ns"]
+RESOLUTION_NOTE = ("at the centre code: time from the clock's midpoint until TA - TB reaches VDD/2, for starts "
+                   "above the code's turning point injected as the equalizer opens; quantiles for a start drawn "
+                   "from the node's own kT/C noise, and the time until Q rises for one in a million")
+
+
 def resolution(workers):
     """Item 1 for gsb_trng_1: resolution time at the centre code against the start difference, and
     its distribution with a start drawn from the kT/C noise (the quantile of P is the time that a
     start of |v| < (VDD / 2) exp(-(t - t0) / tau) needs)."""
     jobs = [resolution_job(f"resolution_{corner}", corner, cell_netlist()) for corner in CORNERS]
     logs = run_all(jobs, workers)
-    noise_rows = {row["corner"]: float(row["noise_sigma_mV"]) * 1e-3 for row in read_results("noise.csv")}
-    rows = []
-    for corner in CORNERS:
-        vdd = CORNERS[corner][1]
-        found = echoed(logs[f"resolution_{corner}"], "regeneration")
-        tau, t0, times = resolution_times(found, vdd, noise_rows[corner])
-        rows.append([corner, f"{tau * 1e12:.1f}", f"{t0 * 1e12:.1f}"] + [f"{t * 1e9:.2f}" for t in times]
-                    + [f"{(found['0.001'][2] - found['0.001'][0]) * 1e9:.2f}"])
-    write_csv("resolution.csv", "gsb_trng_1 at the centre code: time from the clock's midpoint until TA - TB "
-              "reaches VDD/2; quantiles for a start drawn from the kT/C noise",
-              [["corner", "tau_ps", "t0_ps", "median_ns", "p1e-3_ns", "p1e-6_ns", "p1e-9_ns", "start_1mV_ns"]]
-              + rows)
+    rows = [resolution_row(corner, logs[f"resolution_{corner}"]) for corner in CORNERS]
+    write_csv("resolution.csv", f"gsb_trng_1 from its CDL {RESOLUTION_NOTE}", [RESOLUTION_COLUMNS] + rows)
 
 
 STAGES["resolution"] = resolution
@@ -954,8 +980,7 @@ def drawn(workers):
                                                                     ("schematic", "centre", False)]
     jobs = [clocked_job(f"clocked_{netlist}_{label}{'_alternate' if alternate else ''}", netlists[netlist],
                         DRAWN_CODES[label], alternate) for netlist, label, alternate in clocked]
-    jobs += [resolution_job(f"resolution_{corner}", corner, netlists["drawn"], at_opening=True)
-             for corner in CORNERS]
+    jobs += [resolution_job(f"resolution_{corner}", corner, netlists["drawn"]) for corner in CORNERS]
     jobs += [supply_energy_job(f"estimate_{netlist}", netlists[netlist]) for netlist in ("drawn", "schematic")]
     logs = run_all(jobs, workers)
 
@@ -1002,24 +1027,11 @@ def drawn(workers):
                 "estimate_over_clocked"]] + rows)
 
     schematic = {row["corner"]: row for row in read_results("resolution.csv")}
-    rows = []
-    for corner in CORNERS:
-        vdd, temp = CORNERS[corner][1:]
-        log = logs[f"resolution_{corner}"]
-        ceff = bench.read_capacitance(log)
-        sigma = bench.kt_over_c(temp, ceff)
-        found = echoed(log, "regeneration")
-        tau, t0, times = resolution_times(found, vdd, sigma)
-        rows.append([corner, f"{ceff * 1e15:.2f}", f"{sigma * 1e3:.3f}", f"{tau * 1e12:.1f}", f"{t0 * 1e12:.1f}"]
-                    + [f"{t * 1e9:.2f}" for t in times]
-                    + [f"{(found['0.001'][2] - found['0.001'][0]) * 1e9:.2f}"]
-                    + [schematic[corner][key] for key in ("tau_ps", "p1e-3_ns", "p1e-6_ns", "p1e-9_ns")])
-    write_csv("drawn_resolution.csv", "gsb_trng_1 as extracted, at the centre code: time from the clock's "
-              "midpoint until TA - TB reaches VDD/2; quantiles for a start drawn from its own kT/C noise; "
-              "the schematic's figures from resolution.csv",
-              [["corner", "node_fF", "noise_sigma_mV", "tau_ps", "t0_ps", "median_ns", "p1e-3_ns", "p1e-6_ns",
-                "p1e-9_ns", "start_1mV_ns", "schematic_tau_ps", "schematic_p1e-3_ns", "schematic_p1e-6_ns",
-                "schematic_p1e-9_ns"]] + rows)
+    compared = ["tau_ps", "p1e-6_ns", "q_p1e-6_ns"]
+    rows = [resolution_row(corner, logs[f"resolution_{corner}"]) + [schematic[corner][key] for key in compared]
+            for corner in CORNERS]
+    write_csv("drawn_resolution.csv", f"gsb_trng_1 as extracted {RESOLUTION_NOTE}; the CDL's figures from "
+              "resolution.csv", [RESOLUTION_COLUMNS + [f"schematic_{key}" for key in compared]] + rows)
 
 
 STAGES["drawn"] = drawn

@@ -222,9 +222,11 @@ the same bench on the schematic (`--schematic`):
 | balance at the centre code, nominal devices (mV) | 0.719 | 0.602 | 1.066 |
 | largest fine step over the noise sigma, drawn / schematic (at most 0.5) | 0.148 / 0.136 | 0.082 / 0.075 | 0.346 / 0.310 |
 | least cover over 200 samples, drawn / schematic (at least 1) | 1.62 / 1.38 | | |
-| one decision in a million, drawn (ns) | 2.97 | 5.15 | 1.79 |
+| one decision in a million, drawn: TA and TB half the supply apart / Q at half the supply (ns) | 3.38 / 3.68 | 5.76 / 6.31 | 2.13 / 2.28 |
 
-The resolution times are from the study's drawn stage (`make -C study/trng drawn`). So is the energy:
+The resolution times are from the study's drawn stage (`make -C study/trng drawn`), at the centre code
+with Q into 5 fF, from CLK's midpoint for a start drawn from the kT/C noise about the code's turning
+point. So is the energy:
 clocked 10 ns low and 5 ns high, 66.7 Mbit/s, the drawn cell takes 0.451 pJ a bit at typ when Q keeps
 its value and 0.485 pJ when it changes, 30 to 32 uW, of which 0.37 pJ is the low phase. The study's
 estimate from a 2 ns reset scaled linearly is 25% higher; a second calculation from the held currents
@@ -242,12 +244,12 @@ exceed 0.14 (study/trng/README.md, The drawn cell's reset).
 
 The controller must hold CLK low for at least 10 ns after a settled decision, as in the readout block,
 where CLK is high for 37.5 ns between decisions; after a decision of only 2 ns it must hold CLK low for
-12.5 ns (the random-bit study, Memory of the previous bit). It must hold CLK high for at least 5.2 ns
-at slow, for one decision in a million, and park CLK high between bits, since the cell draws 28.8 uA
-at typ while CLK is low (the typical Liberty). After a change of the code it must wait for the coarse
-legs' gates to settle: the characteriser's capacitance runs find TRIM[5] still drawing charge some
-nanoseconds after its edge, and take its charge over 4.2 ns at typ for that reason
-(doc/characterise.rst). The readout block's controller does all of this (doc/block.rst).
+12.5 ns (the random-bit study, Memory of the previous bit). It must hold CLK high for at least 6.4 ns
+at slow, so that Q has settled for all but one decision in a million, and park CLK high between bits,
+since the cell draws 28.8 uA at typ while CLK is low (the typical Liberty). After a change of the code
+it must wait for the coarse legs' gates to settle: the characteriser's capacitance runs find TRIM[5]
+still drawing charge some nanoseconds after its edge, and take its charge over 4.2 ns at typ for that
+reason (doc/characterise.rst). The readout block's controller does all of this (doc/block.rst).
 
 The trim does not cover every mismatch sample's offset with slow transistors at 1.08 V and -40 C, a
 point outside the specification's three corners (signoff/pending, review:trng_cold_cover).
@@ -272,13 +274,13 @@ final report, build/block/timing.txt and signoff's report.
 | the 32 bits | 812.9 um2, 8.3% of the cells; 1,121 um2 (11.5%) with the four sense latches and the reference |
 | gsb_trng_1 | 987.0 um2, 10.1% |
 | the kit's cells (controller, shift register, calibration loop, clock tree) | 7,611 um2 |
-| clock | 25 ns, met at slow with 6.908 ns of setup slack (7.062 ns at fast); hold slack 0.327 ns at slow and 0.134 ns at fast |
+| clock | 25 ns, met at slow with 5.908 ns of setup slack (6.062 ns at fast); hold slack 0.327 ns at slow and 0.134 ns at fast |
 | antennas | the flow's check_antennas after detailed routing: 0 net and 0 pin violations |
 | signoff's routed check | the kit's DRC clean, LVS 5,301 devices matched, every drawn row cell used as drawn |
 | Verilog bench on the routed netlist | passes at all three offsets; 0.5020, 0.4990 and 0.5029 of ones in 4,096 delivered bits |
 
 The worst setup path is the random-bit latch's read, half a clock from the decision at clk's falling
-edge, with the latch's arc set to 5.4 ns; the sense latches' paths, with 1.464 ns, keep 22.93 ns. Run
+edge, with the latch's arc set to 6.4 ns; the sense latches' paths, with 1.464 ns, keep 22.93 ns. Run
 without those two delays, block/timing.tcl gives 10.442 ns at slow, the same as the flow's own final
 report, a second calculation of that figure. For comparison, a readout register of 32 sg13g2_dfrbpq_1
 would take 1,568 um2, nearly twice the bits. The logic is large beside the array: 72 flip-flops, most of

@@ -177,19 +177,26 @@ such a settled decision 10 ns suffice (The drawn cell's reset, below).
 
 ### Resolution time
 
-resolution.csv times gsb_trng_1 at the centre code from the clock's midpoint until TA and TB are half
-the supply apart, for starts of 1 to 30 mV, and fits t = t0 + tau ln((VDD/2) / v). A start drawn from
-the kT/C noise then takes longer than t with the probability sqrt(2/pi) (VDD/2) / sigma exp(-(t - t0) / tau):
+The resolution stage times gsb_trng_1's CDL at the centre code, with Q into 5 fF. It first finds the
+code's turning point, the injected difference at which the decision turns, by a bisection of 17 steps
+on the sign of TA - TB at the end of the run. It then injects starts of 30 uV, 100 uV, 300 uV and 1 mV
+above that point as the equalizer opens, times each from the clock's midpoint until TA and TB are half
+the supply apart and until Q rises through half the supply, and fits t = t0 + tau ln((VDD/2) / v).
+Each start is taken from the turning point, since a start taken from zero would carry the code's own
+balance with it. The search and the timed runs use the same 2 ps step and length, since the turning
+point moves with the time step. A start drawn from the kT/C noise of the node's own capacitance then
+takes longer than t with the probability sqrt(2/pi) (VDD/2) / sigma exp(-(t - t0) / tau)
+(resolution.csv, on the present CDL):
 
-| corner | tau (ps) | median (ns) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) |
-| --- | --- | --- | --- | --- | --- |
-| typ | 156 | 1.19 | 2.15 | 3.23 | 4.30 |
-| slow | 244 | 1.83 | 3.35 | 5.04 | 6.72 |
-| fast | 106 | 0.82 | 1.48 | 2.22 | 2.95 |
+| corner | node (fF) | kT/C sigma (mV) | balance (mV) | tau (ps) | median (ns) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) | Q, one in a million (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 28.30 | 0.539 | 0.225 | 149 | 1.20 | 2.13 | 3.16 | 4.19 | 3.23 |
+| slow | 27.48 | 0.632 | 0.257 | 256 | 1.96 | 3.55 | 5.32 | 7.09 | 5.47 |
+| fast | 28.29 | 0.477 | 0.615 | 93 | 0.79 | 1.36 | 2.01 | 2.65 | 2.03 |
 
-A high time of 5 ns lets one decision in a million reach the NOR latch unresolved at slow. With the
-10 ns reset the clock period is then 15 ns, 67 Mbit/s. The trim's footers make the cell slower than the
-bare core (tau 244 against 201 ps at slow).
+Each run also times a start of 3 uV, ten times below the fit's least, as a second calculation of the
+slope: at every corner its time lies within 1 ps of the fit's. The trim's footers make the cell slower
+than the bare core (tau 256 against 201 ps at slow). The drawn cell's times are under The drawn cell.
 
 ## The calibration loop
 
@@ -330,22 +337,23 @@ and the rest of each phase at the held currents, and agrees with the clocked run
 | drawn | 450.8 | 563.1 | 1.249 | 454.7 | 1.009 |
 | schematic | 432.9 | 499.1 | 1.153 | 432.3 | 0.999 |
 
-The resolution stage's method on the drawn cell at the centre code, with the start injected as the
-equalizer opens (The bench) and the sigma taken from the drawn node's own capacitance, gives these
-times (drawn_resolution.csv). Its last columns hold the resolution stage's schematic figures, which
-were made on the CDL before the equalizer's NMOS was widened, with the start injected at the clock's
-midpoint, and are not compared here:
+The resolution stage's runs on the drawn cell give these times (drawn_resolution.csv, whose last
+columns repeat the CDL's figures from resolution.csv):
 
-| corner | node (fF) | kT/C sigma (mV) | tau (ps) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) |
-| --- | --- | --- | --- | --- | --- | --- |
-| typ | 30.64 | 0.518 | 136 | 2.03 | 2.97 | 3.91 |
-| slow | 30.31 | 0.602 | 241 | 3.49 | 5.15 | 6.81 |
-| fast | 29.70 | 0.466 | 79 | 1.24 | 1.79 | 2.33 |
+| corner | node (fF) | kT/C sigma (mV) | balance (mV) | tau (ps) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) | Q, one in a million (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 30.64 | 0.518 | 0.717 | 159 | 2.28 | 3.38 | 4.48 | 3.68 |
+| slow | 30.31 | 0.602 | 0.603 | 276 | 3.85 | 5.76 | 7.67 | 6.31 |
+| fast | 29.70 | 0.466 | 1.032 | 98 | 1.45 | 2.13 | 2.81 | 2.28 |
 
-One decision in a million takes 5.15 ns at slow, so a high time of 5.2 ns keeps one in a million
-resolved by the fit. The stage ran nominal devices only. Before the change it took 390 s and 458 s in
-two runs on two cores, most of it in the five clocked runs, and it was not timed again. The trim's
-steps and the cover of the drawn cell are signoff's trng bench's (the project's README).
+The balances lie within 34 uV of those that signoff's trng bench finds with its 10 ps step (the
+project's README), and the 3 uV start within 1 ps of the fit at each corner. The drawn cell's tau is 6
+to 8% above the CDL's, and its wiring delays Q behind TA and TB by 0.15 to 0.55 ns, against 0.02 to
+0.15 ns on the CDL. Q settles in 6.31 ns at slow for all but one decision in a million, so the cell
+needs CLK high for 6.4 ns at slow, and the readout block's timing gives the latch's CLK to Q arc 6.4 ns.
+The stage ran nominal devices only. The resolution and drawn stages took 9 minutes together on 8
+cores beside a run of `make block`, and were not timed on two cores. The trim's steps and the cover of
+the drawn cell are signoff's trng bench's (the project's README).
 
 ### The drawn cell's reset
 
@@ -369,11 +377,11 @@ After a settled decision, as in the readout block, where CLK is high for 37.5 ns
 
 ## What was not run
 
-- The trim, samples, offsets, resolution, supply and loop stages ran on the CDL before the
-  equalizer's NMOS was widened from 2 to 4 um and the NANDs' discharge devices were added, and were not
-  run again; their tables describe that CDL. The memory and drawn stages ran on the present one.
-- The study's stages inject their charge at the clock's midpoint; the trng bench and the drawn
-  stage's resolution runs inject it as the equalizer opens.
+- The trim, samples, offsets, supply and loop stages ran on the CDL before the equalizer's NMOS was
+  widened from 2 to 4 um and the NANDs' discharge devices were added, and were not run again; their
+  tables describe that CDL. The memory, resolution and drawn stages ran on the present one.
+- The study's stages inject their charge at the clock's midpoint; the trng bench and the resolution
+  runs of the resolution and drawn stages inject it as the equalizer opens.
 - The memory, resolution, supply and drawn stages use nominal devices only. The drawn cell's reset
   was run with 20 mismatch samples at one point only.
 - The noise that the pair adds while it regenerates is estimated with assumed sources (below the
