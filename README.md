@@ -265,7 +265,8 @@ logic by the placer, routes it, times it with the latches' real delays and runs 
 the routed netlist. signoff's routed check then runs the kit's DRC and LVS on its GDS.
 
 The figures are from the CI run of faefc01 on 2 cores (`taskset -c 0,1`, below), from the flow's
-final report, build/block/timing.txt and signoff's report.
+final report, build/block/timing.txt and signoff's report. The setup slacks are from the CI run of
+65faaaf on 8 cores, with the random-bit latch's arc at 6.4 ns.
 
 | figure | value |
 | --- | --- |
