@@ -149,8 +149,9 @@ runs), and the random-bit latch's Q takes the resolution time given under Random
 the SDC from step to step through write_sdc, which drops assigned delays, so block/timing.tcl sets
 these arcs to 1.464 ns and 6.4 ns at both corners on the routed block. It times the block with its
 extracted parasitics, one extraction for both the slow and the fast corner, and fails `make block` on
-a negative setup, hold or pulse-width slack or a slew or capacitance violation. The clock's high phase must last at least 10 ns,
-the latch's reset, and its low phase at least the latch's 6.4 ns plus the logic that reads the bit.
+a negative setup, hold or pulse-width slack or a slew or capacitance violation. The clock's high phase
+must last at least 10 ns, the latch's reset, and its low phase at least the latch's 6.4 ns plus the
+logic that reads the bit.
 
 Floorplan and flow
 ------------------

@@ -813,8 +813,8 @@ def resolution_job(name, corner, netlist):
     stop = EDGE + 4 * bench.WINDOW[process]
     # Q starts low, so that each win of TA raises it.
     head = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n.ic v(xdut.qn)={vdd} v(xdut.qi)=0\n"
-    # The turning point depends on the time step, so the search and the timed runs share the step
-    # and the stop.
+    # The search and the timed runs share the step and the stop, so that the starts are taken from
+    # the turning point that the timed runs see.
     lines = [bench.capacitance_control(vdd), bench.set_code(*bench.CENTRE, vdd), opening_control(vdd),
              bench.search_control("turning", None, vdd, TURNING_STEPS, process, -TURNING_SPAN, TURNING_SPAN,
                                   step="2p", stop=stop)]

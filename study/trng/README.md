@@ -183,10 +183,10 @@ on the sign of TA - TB at the end of the run. It then injects starts of 30 uV, 1
 above that point as the equalizer opens, times each from the clock's midpoint until TA and TB are half
 the supply apart and until Q rises through half the supply, and fits t = t0 + tau ln((VDD/2) / v).
 Each start is taken from the turning point, since a start taken from zero would carry the code's own
-balance with it. The search and the timed runs use the same 2 ps step and length, since the turning
-point moves with the time step. A start drawn from the kT/C noise of the node's own capacitance then
-takes longer than t with the probability sqrt(2/pi) (VDD/2) / sigma exp(-(t - t0) / tau)
-(resolution.csv, on the present CDL):
+balance with it. The search and the timed runs use the same 2 ps step and length, so that each start
+is taken from the turning point that the timed runs themselves see. A start drawn from the kT/C noise
+of the node's own capacitance then takes longer than t with the probability
+sqrt(2/pi) (VDD/2) / sigma exp(-(t - t0) / tau) (resolution.csv, on the present CDL):
 
 | corner | node (fF) | kT/C sigma (mV) | balance (mV) | tau (ps) | median (ns) | one in a thousand (ns) | one in a million (ns) | one in a billion (ns) | Q, one in a million (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
